@@ -1,0 +1,40 @@
+
+.param code=7 fin=1575.42e6 ain=10m fclk=60e6 tck=10n
+.param ltank=2.10n ctank=4.662p ccouple=20p
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* SOURCE AND TANK
+* 200 Ohm differential, AC-coupled, inductor across the pins so the inner bias stays put.
+vsp sp 0 dc 0 ac 0.5 sin(0 {ain/2} {fin} 0 0 0)
+vsn sn 0 dc 0 ac 0.5 180 sin(0 {ain/2} {fin} 0 0 180)
+rsp sp ap 100
+rsn sn an 100
+ccp ap rfp {ccouple}
+ccn an rfn {ccouple}
+ltank rfp rfn {ltank}
+ctank rfp rfn {ctank}
+
+* CLOCK
+* High at the operating point, so that rank 1 tracks and C1 is tied to the buffer. Rising
+* edges come at tck + k / fclk.
+vck ck 0 pulse({vdd} 0 {tck-0.5/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
+rck ck clk 50
+
+* GAIN CODE
+vg2 g2s 0 {vdd*floor(code/4)}
+vg1 g1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vg0 g0s 0 {vdd*(code-2*floor(code/2))}
+rg2 g2s g2 1k
+rg1 g1s g1 1k
+rg0 g0s g0 1k
+
+* LOAD
+clp ifp 0 0.5p
+cln ifn 0 0.5p
+
+xdut rfp rfn clk g2 g1 g0 ifp ifn vdd 0 bloss
+
+* C2 holds at the operating point, so its level is only suggested.
+.nodeset v(xdut.tp)=0.8 v(xdut.tn)=0.8

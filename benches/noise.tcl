@@ -1,0 +1,5 @@
+source [file join [file dirname [info script]] lib folding.tcl]
+
+set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : [pwd]}]
+set figures [folding::figures $folder]
+signal::report $figures {input_nv track_nv ktc1_nv rank2_nv vga_nv track_pole_ghz switch_pole_ghz c1_ff c2_ff}

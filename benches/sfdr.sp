@@ -1,0 +1,22 @@
+* Bloss SFDR, coherent tone at the lowest code
+.include ../circuits/bloss.spice
+.include lib/frontend.sp
+
+.param code=0 ain=100m fin=1575.46875e6
+.param nsettle=6 nsamples=128 tmax=20p
+.param tstart={tck+nsettle/fclk} tend={tstart+nsamples/fclk} tstop={tend+0.2n}
+.csparam tstart={tstart}
+.csparam fclk={fclk}
+.csparam fin={fin}
+.csparam tck={tck}
+.csparam nsamples={nsamples}
+
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+save v(ifp) v(ifn)
+run
+wrdata sfdr.dat v(ifp) v(ifn)
+print fclk fin tck tstart nsamples > sfdr.par
+.endc

@@ -1,0 +1,83 @@
+.subckt bloss_vga vdd vss inp inn outp outn g2 g1 g0 ib
+
+* BIAS
+* NMOS unit 14u/2u at 20 uA, PMOS unit two 10u/1u fingers at 20 uA
+xbias ib ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; input diode, unit
+xbias_fold vbp ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit
+xfold_ref vbp_x vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; folding source unit
+xfold_ref_cas vbp vbc vbp_x vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode density, sets unit drain voltage
+xbias_cas vbc ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit
+xcas_ref vbq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; unit
+xcas_drop vbq vbc vss rppd w=1u l=60u b=0 ; folding source drain-source voltage, tracks overdrive
+xbias_low vbpl ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit
+xlow_ref vbpl vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; low density for sources near vdd
+
+* INPUT PAIR
+* Drains cross so that outp follows inp.
+xpair_p drainn inp srcp vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u ; gm/Id about 16
+xpair_n drainp inn srcn vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u ; gm/Id about 16
+xtail_p srcp ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u ; 34 units
+xtail_n srcn ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u ; 34 units
+* NMOS cascodes hide the short pair's output conductance from the fold node.
+xcasn_p foldp vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
+xcasn_n foldn vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
+
+* FOLD AND OUTPUT
+xfold_p foldp vbp vdd vdd sg13_lv_pmos w=860u l=1u ng=86 as=166.4p ad=163.4p ps=913.28u pd=892.68u ; 43 units
+xfold_n foldn vbp vdd vdd sg13_lv_pmos w=860u l=1u ng=86 as=166.4p ad=163.4p ps=913.28u pd=892.68u ; 43 units
+xcasp_p outp vbc foldp vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
+xcasp_n outn vbc foldn vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
+* Sinks raise the cascode current, and so its gm, above what the load alone takes.
+xsink_p outp ib vss vss sg13_lv_nmos w=98u l=2u ng=7 as=20.72p ad=20.72p ps=114.96u pd=114.96u ; 7 units
+xsink_n outn ib vss vss sg13_lv_nmos w=98u l=2u ng=7 as=20.72p ad=20.72p ps=114.96u pd=114.96u ; 7 units
+xload_p outp vss vss rppd w=2u l=42u b=0 ; gm R_L ratio
+xload_n outn vss vss rppd w=2u l=42u b=0 ; gm R_L ratio
+
+* DEGENERATION
+* Split triode devices meet at tap. All share L = 0.5u, and the switched ones use 2u fingers like the replica.
+xdeg_base_p srcp vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; code 0
+xdeg_base_n srcn vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; code 0
+xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u ; 1x, 37 fingers
+xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u ; 1x, 37 fingers
+xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u ; 2x, 74 fingers
+xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u ; 2x, 74 fingers
+xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u ; 4x, 148 fingers
+xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u ; 4x, 148 fingers
+
+* TRACKING LEVEL
+* The replica sits on tap, and its current is taken out of tap again by a matched sink.
+xreplica vtrack vtrack tap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; one triode finger
+xreplica_src vtrack vbpl vdd vdd sg13_lv_pmos w=360u l=1u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u ; 30 uA
+xreplica_sink tap ib vss vss sg13_lv_nmos w=21u l=2u ng=1 as=7.14p ad=7.14p ps=42.68u pd=42.68u ; 30 uA
+
+* CODE DRIVERS
+* Minimum size, static. The second inverter of each pair runs from vtrack.
+xinv0_p code0 g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv0_n code0 g0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv0_p gate0 code0 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv0_n gate0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv1_p code1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv1_n code1 g1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv1_p gate1 code1 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv1_n gate1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2_p code2 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2_n code2 g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv2_p gate2 code2 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv2_n gate2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* COMMON-MODE FEEDBACK
+xavg_p outp avg vss rppd w=0.5u l=150u b=0 ; 78k, part of R_L
+xavg_n outn avg vss rppd w=0.5u l=150u b=0 ; 78k, part of R_L
+* Both levels are lifted by matched PMOS followers into the range of the NMOS pair.
+xshift_src sense vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
+xshift vss avg sense sense sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
+xref_src ref vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
+xref ref vss vss rppd w=1u l=73u b=0 ; 0.45 V at tt
+xrefshift_src refshift vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
+xrefshift vss ref refshift refshift sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
+xcmfb_p foldp sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node
+xcmfb_n foldn sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node
+xcmfb_ref vdd refshift cmtail vss sg13_lv_nmos w=64u l=0.3u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; both halves
+xcmfb_tail cmtail ib vss vss sg13_lv_nmos w=168u l=2u ng=12 as=36.12p ad=31.92p ps=201.16u pd=172.56u ; 12 units
+
+.ends bloss_vga

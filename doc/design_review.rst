@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it, working
+from the requirements and the plan alone. A second reading of the plan and the specification
+added two cases later. Each finding is listed with its failing case, its severity, the fix
+we adopted, and the test or run that covers it. No limit was eased for any of them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Code-0 gain above 6 dB at ff_cold, because a triode device with its gate at vdd
+       follows mobility and supply while the rppd load does not.
+     - serious
+     - Every triode device that is on takes its gate from a replica diode at the pair's
+       source common mode, so R_deg tracks 1/gm. All triode devices and the replica share
+       one channel length.
+     - gain_low at every corner; the VGA alone at code 0 at ff_cold (``doc/runs``).
+   * - 2
+     - Top-code gain under 24 dB and a spread over 2 dB at ss_hot, from a slow track pole
+       and a degeneration that grows with the corner.
+     - serious
+     - Track pole of 4 GHz or more at tt with the real C1 node, switch small beside the
+       buffer's 1/gm, 3 mA a follower, gm R_deg / 2 near 0.15 at the top code.
+     - gain_top at each corner, the spread goal, l1 at ss_hot code 7 as the first corner
+       run (``doc/runs``).
+   * - 3
+     - The default solver tolerance accepts errors of the order of the SFDR limit on C1
+       and of tens of percent of the l1 signal.
+     - serious
+     - ``method=gear reltol=1e-4 vntol=1e-7`` on every run, l1 at 10 mV peak.
+     - ``make convergence``: sfdr and l1 at tt with the tolerance ten times tighter and half
+       the time step, within 1 dB and 0.1 dB (``doc/runs``).
+   * - 4
+     - The rank-2 window and the VGA output room shrink at ss_hot, and a differential pair
+       cannot sense a 0.45 V output directly at 1.08 V.
+     - moderate
+     - Headroom checked at both slow corners at the signal peak. The CMFB senses through
+       rppd averaging resistors with a level shift.
+     - l1 operating point at ss_cold and ss_hot with the tightest device printed; cmfb
+       prints its pair and tail headroom.
+   * - 5
+     - A mismatch command that runs its sample header twice finds a deviation of exactly
+       zero.
+     - moderate
+     - The nominal header is the sample's less the ``_mismatch`` suffixes and the seed; the
+       tolerance stays.
+     - ``tests/mismatch.test`` (header-1 to header-4) and gain_top_mismatch.
+   * - 6
+     - The CI budget left out faults, extraction and the layout configuration.
+     - moderate
+     - Budget redone with all of them.
+     - CI run time, recorded in the README.
+   * - 7
+     - The noise budget held at typical only, without the rank-2 follower's sampled noise
+       and with too low an alias cut-off.
+     - moderate
+     - Noise taken at every corner at 105 C, the follower term included, the alias sum run
+       to at least eight times the track pole with the tail in closed form.
+     - noise at every corner; ``tests/noise.test`` checks the alias sum against the one-pole
+       closed form and refuses a sweep under eight poles.
+   * - 8
+     - A ground-referenced source or a grounded tank inductor pulls the inner input bias
+       down and turns the followers off.
+     - moderate
+     - AC-coupled source, inductor across rfp and rfn, gain taken from rfp minus rfn.
+     - every bench built on ``benches/lib/frontend.sp``; l1 prints the tank's Q and centre.
+   * - 9
+     - A failed operating point silently becomes a transient one, so a noise or loop figure
+       can come from an undefined bias.
+     - moderate
+     - The noise and cmfb benches hold every switch in a defined state and stop with an
+       error when the operating point is not the expected one.
+     - noise and cmfb benches.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The once-a-period reads see neither the hold's sinc loss (0.97 dB at 15.42 MHz) nor
+       the VGA pole, so they overstate the IF gain by about 1.4 dB.
+     - serious
+     - l1 takes its gain from the 15.42 MHz component of the continuous output, fitted with
+       the held images beside it. The reads stay for SFDR and are printed as
+       ``gain_read_db`` for comparison.
+     - ``tests/measure.test`` (l1-1 checks both against a held waveform with known sinc and
+       pole loss); the gain rows.
+   * - 11
+     - The DC offset of the buffer, rank-2 and VGA pairs, times the top-code gain, can push
+       a VGA output out of its room at 1.08 V, while mismatch runs only at tt.
+     - moderate
+     - The offset times the top-code gain is counted in the output headroom.
+     - see the section below.

@@ -2,7 +2,7 @@
 .include ../circuits/bloss.spice
 .include lib/frontend.sp
 
-.param nsettle=6 nwin=16 tmax=20p
+.param nsettle=6 nwin=16 tmax=20p offset_mv=0
 .param tstart={tck+nsettle/fclk} tend={tstart+nwin/fclk} tstop={tend+0.2n}
 .csparam tstart={tstart}
 .csparam tend={tend}
@@ -10,22 +10,16 @@
 .csparam fin={fin}
 .csparam tck={tck}
 .csparam nwin={nwin}
+.csparam offset_v={offset_mv*1e-3}
 
 .tran {tmax} {tstop} 0 {tmax}
 
 .control
 set wr_singlescale
 
-* TANK
-ac lin 241 1.2e9 1.95e9
-let tank = mag(v(rfp)-v(rfn))
-meas ac tank_peak max tank
-let tank_edge = tank_peak/sqrt(2)
-meas ac tank_low when tank=$&tank_edge rise=1
-meas ac tank_high when tank=$&tank_edge fall=last
-let tank_f0_mhz = sqrt(tank_low*tank_high)/1e6
-let tank_q = tank_f0_mhz*1e6/(tank_high-tank_low)
-print tank_f0_mhz tank_q
+* OFFSET
+* A threshold shift on one VGA input device stands for the chain's offset at the VGA input.
+alter @n.xdut.xvga.xpair_p.nsg13_lv_nmos[delvto] = $&offset_v
 
 * CONVERSION
 save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) i(vsup)
@@ -36,5 +30,32 @@ let power_mw = supply_avg*1000
 print power_mw
 linearize v(rfp) v(rfn) v(ifp) v(ifn)
 wrdata l1.dat v(rfp) v(rfn) v(ifp) v(ifn)
+
+* HEADROOM
+* Drain-source voltage above saturation at the end of the run, tightest device of each block
+let headroom_buf_mv = 1000*(@n.xdut.xbuf.xsinkp.nsg13_lv_nmos[vds] - @n.xdut.xbuf.xsinkp.nsg13_lv_nmos[vdss])
+let margin = 1000*(abs(@n.xdut.xbuf.xpsource.nsg13_lv_pmos[vds]) - abs(@n.xdut.xbuf.xpsource.nsg13_lv_pmos[vdss]))
+if margin < headroom_buf_mv
+  let headroom_buf_mv = margin
+end
+let headroom_th_mv = 1000*(abs(@n.xdut.xth.xsourcep.nsg13_lv_pmos[vds]) - abs(@n.xdut.xth.xsourcep.nsg13_lv_pmos[vdss]))
+let headroom_vga_mv = 1000*(@n.xdut.xvga.xtail_p.nsg13_lv_nmos[vds] - @n.xdut.xvga.xtail_p.nsg13_lv_nmos[vdss])
+let margin = 1000*(abs(@n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]))
+if margin < headroom_vga_mv
+  let headroom_vga_mv = margin
+end
+let margin = 1000*(abs(@n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vdss]))
+if margin < headroom_vga_mv
+  let headroom_vga_mv = margin
+end
+let margin = 1000*(@n.xdut.xvga.xpair_p.nsg13_lv_nmos[vds] - @n.xdut.xvga.xpair_p.nsg13_lv_nmos[vdss])
+if margin < headroom_vga_mv
+  let headroom_vga_mv = margin
+end
+let margin = 1000*(@n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vds] - @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vdss])
+if margin < headroom_vga_mv
+  let headroom_vga_mv = margin
+end
+print headroom_buf_mv headroom_th_mv headroom_vga_mv
 print fclk fin tck tstart nwin > l1.par
 .endc

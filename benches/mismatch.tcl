@@ -61,10 +61,11 @@ proc mismatch::simulate {folder header netlist} {
     set text [read $channel]
     close $channel
     foreach line [split $text \n] {
-        if {[regexp {^\s*(Error|ERROR|error:)|simulation\(s\) aborted|Timestep too small|Transient op finished} $line]} {
+        if {[regexp {^\s*(Error|ERROR|error:)|simulation\(s\) aborted|Timestep too small} $line]} {
             error "ngspice in $folder: [string trim $line]"
         }
     }
+    signal::check_log $log
     if {$status} {
         error "ngspice in $folder failed: $message"
     }

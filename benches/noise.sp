@@ -31,11 +31,11 @@ vgn xdut.xth.gn gnx {vdd}
 
 * CAPACITANCE PROBES
 * Noiseless ties hold the sampling nodes near their level once a switch is opened.
-rh1p xdut.xth.c1p h1 1g noisy=0
-rh1n xdut.xth.c1n h1 1g noisy=0
+rh1p xdut.xth.c1p h1 10meg noisy=0
+rh1n xdut.xth.c1n h1 10meg noisy=0
 vh1 h1 0 0.3
-rh2p xdut.tp h2 1g noisy=0
-rh2n xdut.tn h2 1g noisy=0
+rh2p xdut.tp h2 10meg noisy=0
+rh2n xdut.tn h2 10meg noisy=0
 vh2 h2 0 0.8
 ip1 0 xdut.xth.c1p dc 0 ac 0
 ip2 0 xdut.tp dc 0 ac 0
@@ -69,6 +69,18 @@ if bad > 0
 end
 let tkelvin = v(kelvin)
 echo "kelvin $&tkelvin" > noise.par
+
+* TANK
+* Loaded Q and centre of the source tank, seen at rfp minus rfn
+ac lin 241 1.2e9 1.95e9
+let tank = mag(v(rfp)-v(rfn))
+meas ac tank_peak max tank
+let tank_edge = tank_peak/sqrt(2)
+meas ac tank_low when tank=$&tank_edge rise=1
+meas ac tank_high when tank=$&tank_edge fall=last
+let tank_f0_mhz = sqrt(tank_low*tank_high)/1e6
+let tank_q = tank_f0_mhz*1e6/(tank_high-tank_low)
+print tank_f0_mhz tank_q
 
 * SIGNAL GAINS
 ac lin 1 $&fin $&fin
@@ -120,8 +132,11 @@ let vga_input = onoise_spectrum[0]
 echo "vga_input $&vga_input" >> noise.par
 
 * SAMPLING CAPACITANCES
-alter vgp dc = -1
-alter vgn dc = -1
+* Rank 1 opened with its bootstrap in the reset state it has in hold, so no node floats.
+alter vp1 dc = 0
+alter vp1b dc = $&vsupply
+alter vgp dc = -0.3
+alter vgn dc = -0.3
 alter ip1 acmag = 1
 op
 ac lin 1 $&fprobe $&fprobe

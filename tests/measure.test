@@ -141,6 +141,18 @@ test read-5 {an empty file fails} -body {
     signal::read_table [file join $here cases empty.dat] 5
 } -returnCodes error -match glob -result {*too few to measure}
 
+test log-1 {a log with a transient fallback operating point fails} -body {
+    signal::check_log [file join $here cases fallback.log]
+} -returnCodes error -match glob -result {*fell back to a transient one*}
+
+test log-2 {a clean log passes} -body {
+    signal::check_log [file join $here cases clean.log]
+} -result {}
+
+test log-3 {a missing log fails} -body {
+    signal::check_log [file join $scratch none.log]
+} -returnCodes error -match glob -result {no simulation log*}
+
 test parameters-1 {a parameter file without a needed name fails} -body {
     signal::read_parameters [file join $here cases no_fclk.par] {fclk fin}
 } -returnCodes error -match glob -result {*names no fclk}
@@ -184,10 +196,11 @@ test l1-1 {gain from the continuous IF, the reads, and the IF frequency} -setup 
 } -body {
     set figures [conversion::figures [file join $scratch case.dat] [file join $scratch case.par]]
     list [near [dict get $figures gain_db] $expected_held 0.05] \
+        [near [dict get $figures output_offset_mv] 0.0 0.05] \
         [near [dict get $figures gain_read_db] $expected_read 0.05] \
         [near [dict get $figures if_mhz] 15.42 0.002] \
         [near [dict get $figures input_mv] 10.0 0.01]
-} -result {1 1 1 1}
+} -result {1 1 1 1 1}
 
 test l1-2 {half the gain reads 6 dB lower} -setup {
     l1_case [file join $scratch half] 10

@@ -28,7 +28,8 @@ proc conversion::reads {times output tck rate start count} {
     return [list $read_times $reads]
 }
 
-# Figures of one l1-type run: a dict of gain_db, gain_read_db, if_mhz, input_mv, rf_drift_pct.
+# Figures of one l1-type run: a dict of gain_db, gain_read_db, if_mhz, input_mv,
+# output_offset_mv, rf_drift_pct.
 # Columns of the data: time, rfp, rfn, ifp, ifn.
 proc conversion::figures {data_path parameter_path} {
     variable fit_step
@@ -81,8 +82,8 @@ proc conversion::figures {data_path parameter_path} {
         lappend grid [expr {$tstart + $k * $fit_step}]
     }
     set held [signal::resample $times $output $tstart $fit_step $points]
-    set amplitude_out [signal::tone_amplitude $grid $held $ifreq \
-        [lrange [signal::held_tones $ifreq $fclk $image_order] 1 end]]
+    set fit [signal::fit_tones $grid $held [signal::held_tones $ifreq $fclk $image_order]]
+    set amplitude_out [lindex [dict get $fit amplitudes] 0]
     set measured [signal::held_frequency $grid $held $fclk 1e6 [expr {$fclk / 2.0 - 1e6}] $image_order]
 
     # ONCE-A-PERIOD READS
@@ -94,6 +95,7 @@ proc conversion::figures {data_path parameter_path} {
         gain_read_db [signal::db $amplitude_read $amplitude_in] \
         if_mhz [expr {$measured / 1e6}] \
         input_mv [expr {$amplitude_in * 1e3}] \
+        output_offset_mv [expr {[dict get $fit dc] * 1e3}] \
         rf_drift_pct [expr {100.0 * ($amplitude_late - $amplitude_early) / $amplitude_in}]]
 }
 

@@ -1,5 +1,5 @@
 
-.param code=7 fin=1575.42e6 ain=10m fclk=60e6 tck=10n
+.param code=7 fin=1575.42e6 ain=10m fclk=60e6 tck=1n
 .param ltank=2.10n ctank=4.662p ccouple=20p
 
 * SUPPLY
@@ -17,9 +17,8 @@ ltank rfp rfn {ltank}
 ctank rfp rfn {ctank}
 
 * CLOCK
-* High at the operating point, so that rank 1 tracks and C1 is tied to the buffer. Rising
-* edges come at tck + k / fclk.
-vck ck 0 pulse({vdd} 0 {tck-0.5/fclk} 100p 100p {0.5/fclk-100p} {1/fclk})
+* Low at the operating point, so that rank 1 holds with its bootstrap reset and rank 2 tracks.
+vck ck 0 pulse(0 {vdd} {tck} 100p 100p {0.5/fclk-100p} {1/fclk})
 rck ck clk 50
 
 * GAIN CODE
@@ -36,5 +35,6 @@ cln ifn 0 0.5p
 
 xdut rfp rfn clk g2 g1 g0 ifp ifn vdd 0 bloss
 
-* C2 holds at the operating point, so its level is only suggested.
-.nodeset v(xdut.tp)=0.8 v(xdut.tn)=0.8
+* C1 holds at the operating point, with nothing but leakage to set it, so the transient
+* starts from a held level near the buffer output.
+.ic v(xdut.xth.c1p)=0.3 v(xdut.xth.c1n)=0.3

@@ -61,6 +61,20 @@ proc signal::read_parameters {path names} {
     return $words
 }
 
+# An ngspice log must show no operating point that converged only by the transient fallback,
+# which leaves floating nodes wherever the last step put them.
+proc signal::check_log {path} {
+    if {![file readable $path]} {
+        error "no simulation log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*Transient op (started|finished|failed).*$} $text line]} {
+        error "$path: an operating point fell back to a transient one ([string trim $line])"
+    }
+}
+
 # Check that a time column rises strictly.
 proc signal::check_times {times} {
     set last -Inf

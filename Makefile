@@ -30,14 +30,16 @@ vga-code0-ff-cold:
 convergence: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
 	tclsh benches/design/convergence.tcl build/convergence doc/runs/convergence.md
 
+# A sim exits non-zero when any row misses at the forced conditions (gain_low at code 7, say),
+# so its status is ignored here and the comparison fails on a missing figure instead.
 convergence-base-l1:
-	$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --out build/convergence/base_l1
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --out build/convergence/base_l1
 
 convergence-tight-l1:
-	$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at tmax=10p --out build/convergence/tight_l1
+	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at tmax=10p --out build/convergence/tight_l1
 
 convergence-base-sfdr:
-	$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --out build/convergence/base_sfdr
+	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --out build/convergence/base_sfdr
 
 convergence-tight-sfdr:
-	$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr
+	-$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr

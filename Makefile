@@ -3,11 +3,11 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
 
 # Main job: the whole chain at one corner, gain and IF.
 l1:
-	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE)
+	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0
 
 # What CI runs.
 check:
@@ -19,6 +19,10 @@ unit:
 # One bench at one corner: make sim BENCH=noise CORNER=ss_hot
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Tables of the last whole sign-off run
+results:
+	tclsh benches/design/results.tcl build/signoff/bloss doc/results.md
 
 # Recorded runs outside CI
 l1-ss-hot:

@@ -88,8 +88,9 @@ proc mismatch::main {} {
     set figures [dict create \
         gain_dev_db [expr {[dict get $sample gain_db] - [dict get $nominal gain_db]}] \
         gain_sample_db [dict get $sample gain_db] \
-        gain_nominal_db [dict get $nominal gain_db]]
-    signal::report $figures {gain_dev_db gain_sample_db gain_nominal_db}
+        gain_nominal_db [dict get $nominal gain_db] \
+        output_offset_mv [dict get $sample output_offset_mv]]
+    signal::report $figures {gain_dev_db gain_sample_db gain_nominal_db output_offset_mv}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -71,8 +71,9 @@ xavg_n outn avg vss rppd w=0.5u l=150u b=0 ; 78k, part of R_L
 * Both levels are lifted by matched PMOS followers into the range of the NMOS pair.
 xshift_src sense vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xshift vss avg sense sense sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
-xref_src ref vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
-xref ref vss vss rppd w=1u l=73u b=0 ; 0.45 V at tt
+* The reference divides vdd, because a bias current through rppd rose to 0.69 V at ff_hot and starved the PMOS cascodes.
+xref_top vdd ref vss rppd w=0.5u l=118u b=0 ; ref at 0.345 vdd
+xref ref vss vss rppd w=0.5u l=62u b=0 ; 13 uA at tt
 xrefshift_src refshift vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xrefshift vss ref refshift refshift sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
 xcmfb_p foldp sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node

@@ -8,7 +8,9 @@ Two earlier versions broke the rule that no gate-source or gate-drain voltage ex
 
 The fix was to reset the bottom plate on p1b and to return the pass-gate pull-down to the input node. That left edge overshoots of 40 to 70 mV at ff from the charge dumped by the gate pull-down and the pass-gate pull-up when p1 rises. Dummy devices on the complementary phase (14 um NMOS on the pull-down midpoint, 6 um PMOS on the pass gate) cancel most of it.
 
-The largest values in a three-period transient (two periods counted) are listed below.
+## Ideal phases
+
+The largest values in a three-period transient of bloss_buf and bloss_th with ideal phases (100 ps linear edges, two periods counted) are listed below.
 
 | Corner | vdd | Largest gate-source | Largest gate-drain |
 |---|---|---|---|
@@ -18,4 +20,36 @@ The largest values in a three-period transient (two periods counted) are listed 
 | ss_cold | 1.08 V | 1.081 V | 1.124 V (reset NMOS) |
 | ss_hot | 1.08 V | 1.081 V | 1.108 V (reset NMOS) |
 
-The remaining excess at tt and at the slow corners is an undershoot of the bottom plate, 20 to 45 mV below vss for about 20 ps at the start of hold, seen across the gate and drain of the reset NMOS. In the schematic the bottom plate and the n-well of the boosted plate have almost no capacitance to the substrate. The extracted layout adds both, and the check must be repeated there.
+The excess at tt and at the slow corners is an undershoot of the bottom plate, 23 to 44 mV below vss for about 20 ps at the start of hold. With ideal phases p1b has just reached vdd when it happens, so the undershoot adds fully to the gate-drain voltage of the reset NMOS.
+
+## Cause of the undershoot
+
+The boost capacitor and the parasitics of its two plates form a floating pair. In the schematic neither plate has much capacitance to a fixed node. The gate falls by about 1.3 V in 40 ps, and the pair follows it through the gate-drain overlap of the lift NMOS (about 7 fF, which stays after the lift has turned off) and through the channel that forms in the charge PMOS as it turns on. At ss_cold the lift and the charge PMOS together draw about 0.23 mA out of the pair while the gate completes its fall. That current has to come through the reset NMOS from vss, so the bottom plate goes below vss.
+
+Two changes were tried at ss_cold with the real phase generator:
+- A 12 um pass-gate pull-up (from 6 um) turns the pass PMOS off about 15 ps earlier but leaves the undershoot at 47 mV.
+- A wider reset NMOS reduces the undershoot from 46 mV to 28 mV (8 um), 20 mV (12 um) and 19 mV (16 um). It does not remove it, and every micron adds drain capacitance on the buffer output, where the track pole has little margin. The undershoot does not fall with the reset resistance as the picture above predicts, so part of it has a path we have not identified.
+
+Neither change went into bloss_th. A fix at the cause has to cancel the charge coupled from the gate into the pair at the same time, or give the pair capacitance to a fixed node without loading the buffer output in track. The extracted layout adds the well and plate capacitance that the schematic lacks, and the check must be repeated there.
+
+## Real phase generator
+
+We repeated the check on bloss_bias, bloss_buf, bloss_th and bloss_clk with the chain bench (clk through 50 Ohm with 100 ps edges, 10 mV tone, C1 started at 0.3 V), four periods simulated and the last two counted. The values are the largest |Vgs| and |Vgd| over both halves.
+
+| Device | tt (1.2 V) | ss_cold (1.08 V) | ss_hot (1.08 V) | ff_cold (1.32 V) | ff_hot (1.32 V) |
+|---|---|---|---|---|---|
+| switch | 1.057 / 1.057 | 0.978 / 0.978 | 0.970 / 0.970 | 1.134 / 1.134 | 1.122 / 1.121 |
+| charge | 1.201 / 1.200 | 1.081 / 1.080 | 1.081 / 1.080 | 1.321 / 1.320 | 1.322 / 1.320 |
+| pass | 1.058 / 1.213 | 0.979 / 1.099 | 0.972 / 1.091 | 1.135 / 1.332 | 1.124 / 1.325 |
+| lift | 1.057 / 1.057 | 0.978 / 0.978 | 0.970 / 0.970 | 1.134 / 1.134 | 1.122 / 1.122 |
+| reset | 1.216 / 1.216 | 1.105 / 1.105 | 1.095 / 1.095 | 1.337 / 1.337 | 1.334 / 1.334 |
+| passoff | 1.221 / 1.218 | 1.111 / 1.108 | 1.101 / 1.098 | 1.342 / 1.339 | 1.338 / 1.334 |
+| passon | 0.933 / 1.218 | 0.803 / 1.108 | 0.832 / 1.098 | 1.043 / 1.339 | 1.077 / 1.334 |
+| cascode | 1.201 / 1.201 | 1.081 / 1.081 | 1.081 / 1.081 | 1.321 / 1.321 | 1.322 / 1.322 |
+| off | 1.216 / 1.216 | 1.105 / 1.105 | 1.095 / 1.096 | 1.337 / 1.337 | 1.334 / 1.334 |
+| dummy | 1.175 / 1.175 | 1.062 / 1.062 | 1.057 / 1.057 | 1.287 / 1.287 | 1.272 / 1.272 |
+| dummypass | 0.843 / 0.843 | 0.896 / 0.896 | 0.811 / 0.811 | 0.862 / 0.862 | 0.802 / 0.802 |
+
+The bottom plate still undershoots at the start of hold (24 mV at tt, 46 mV at ss_cold, 29 mV at ss_hot, 11 mV at ff_cold). The real p1b approaches vdd with a slow tail and is about 0.1 V short of it at that moment, so the reset NMOS stays within vdd there (1.198 V at tt, 1.075 V at ss_cold, 1.073 V at ss_hot, 1.320 V at ff_cold). The margin is only a few millivolts at tt and ff_cold.
+
+Every excess in the table comes from the phases themselves. The bloss_clk drivers overshoot their rails as their inputs switch: p1b rises 14 to 25 mV above vdd and p1 falls 18 to 31 mV below vss just before track, and p1 rises 31 to 53 mV above vdd just before hold. The reset NMOS, the gate pull-down and the pass-gate pull-up and pull-down carry these directly. The pass PMOS (1.213 V at tt) sees the pass gate kicked 13 mV above vdd when p1 rises with this edge shape, which the pass dummy cancels only for symmetric edges. These excesses must be removed in bloss_clk.

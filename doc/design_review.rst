@@ -45,8 +45,9 @@ First review
      - The rank-2 window and the VGA output room shrink at ss_hot, and a differential pair
        cannot sense a 0.45 V output directly at 1.08 V.
      - moderate
-     - Headroom checked at both slow corners at the signal peak. The CMFB senses through
-       rppd averaging resistors with a level shift.
+     - Headroom checked at both slow corners. The CMFB senses through rppd averaging
+       resistors and lifts the sensed level and its reference by matched PMOS followers
+       (a resistor shift could not stay in range at both slow corners).
      - l1 operating point at ss_cold and ss_hot with the tightest device printed; cmfb
        prints its pair and tail headroom.
    * - 5
@@ -108,5 +109,16 @@ Second reading
      - The DC offset of the buffer, rank-2 and VGA pairs, times the top-code gain, can push
        a VGA output out of its room at 1.08 V, while mismatch runs only at tt.
      - moderate
-     - The offset times the top-code gain is counted in the output headroom.
-     - see the section below.
+     - The tt mismatch run now prints each sample's output offset. Their spread puts the
+       3-sigma offset at 11 mV at the VGA input, more than the 6 mV of the case. A
+       project row reruns l1 at ss_cold and ss_hot with 11 mV in each polarity. The VGA
+       output level now follows vdd, which also cleared a PMOS cascode in triode at
+       ff_hot. The sink at ss_hot and the cascode at ff_hot still leave saturation at the
+       swing's peak with the offset, and that item is listed as pending.
+     - gain_top_offset (25.3 dB or more at both slow corners); the pending item
+       vga_offset_headroom.
+
+Two items were found on the way and are listed as pending rather than fixed: the VGA output
+headroom with the offset (row 11), and the phase outputs of the phase generator, which
+overshoot the rails by up to 53 mV, so that the bootstrap's reset, pull-down and pass-gate
+devices see up to 22 mV over vdd for tens of picoseconds.

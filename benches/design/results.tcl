@@ -92,9 +92,9 @@ foreach {label row at} {
 }
 
 lappend lines "" "## Offset at the VGA input" ""
-lappend lines "| Corner | -6 mV | +6 mV |" "|---|---|---|"
+lappend lines "| Corner | -11 mV | +11 mV |" "|---|---|---|"
 foreach corner {ss_cold ss_hot} {
-    lappend lines "| $corner | [value $values gain_top_offset "$corner code=7 offset_mv=-6"] dB | [value $values gain_top_offset "$corner code=7 offset_mv=6"] dB |"
+    lappend lines "| $corner | [value $values gain_top_offset "$corner code=7 offset_mv=-11"] dB | [value $values gain_top_offset "$corner code=7 offset_mv=11"] dB |"
 }
 
 lappend lines "" "## Mismatch at tt, code 7" ""

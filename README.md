@@ -17,9 +17,25 @@ Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with the kit's corner models.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of `signoff run signoff/bloss.toml` in CI's check on commit 1b03961, all on the schematic. Per-corner tables are in `doc/results.md`, and the budgets behind them in `doc/design.md`.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.418 MHz | ss_cold | met |
+| Conversion gain, top code | at least 24 dB | 25.4 dB | ss_cold | met |
+| Conversion gain, lowest code | at most 6 dB | 3.5 dB | ff_cold | met |
+| Top-code spread from typical (27.0 dB) | within 2 dB | 1.6 dB | ss_cold | met |
+| Top-code gain, mismatch less typical | within 2 dB | +0.29 dB | tt, 16 samples | met |
+| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 52.8 dB | ss_cold | met |
+| Input noise at 105 C, folded .noise estimate | at most 70 nV/rtHz | 55.8 nV/rtHz | ff | met |
+| Input noise, stretch | at most 50 nV/rtHz | 55.8 nV/rtHz | ff | missed (stretch) |
+| Power | at most 15 mW at tt | 11.5 mW | tt | met |
+| CMFB phase margin | at least 45 deg | 97 deg | ff_hot | met |
+| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA | ss_cold | met |
+| Top-code gain with 11 mV offset at the VGA input | at least 24 dB | 25.3 dB | ss_hot | met (own row) |
+| Model agreement | within 0.5 dB | | | pending, no model yet |
+
+The gain is the 15.42 MHz component of the continuous output over the amplitude at rfp minus rfn, so it includes the loss of the zero-order hold. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Tools
 
@@ -45,7 +61,9 @@ The whole check that CI runs, the measurement tests and then sign-off on every c
 make check
 ```
 
-CI_TIME
+CI runs `.ci/run`, which installs Tcl and tcllib from Debian and then runs `make check`. On 8 cores the check took 23 minutes (the CI check on commit 1b03961, 140 CPU minutes, with the 128-sample SFDR runs as the longest path). It ends with SIGNOFF OPEN, because the model and its agreement row are still pending.
+
+Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make convergence` (sfdr and l1 with a tolerance ten times tighter and half the time step), `make l1-ss-hot` and `make vga-code0-ff-cold`.
 
 ## Layout of the repository
 

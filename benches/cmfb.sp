@@ -14,9 +14,7 @@ vbias_split ivga ivga2 0
 fbias_copy 0 ivga3 vbias_split 1
 
 * CODE PINS AND INPUTS
-vg2 g2 0 {vdd*floor(code/4)}
-vg1 g1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vg0 g0 0 {vdd*(code-2*floor(code/2))}
+.include lib/codepins.sp
 vin in 0 0.8
 rin_p1 in inp1 1k
 rin_n1 in inn1 1k

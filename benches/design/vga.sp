@@ -10,10 +10,7 @@ xbias vdd 0 ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xth_load ith ith vdd vdd sg13_lv_pmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 
-* CODE PINS
-vg2 g2 0 {vdd*floor(code/4)}
-vg1 g1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vg0 g0 0 {vdd*(code-2*floor(code/2))}
+.include ../lib/codepins.sp
 
 * INPUT
 * Driven as rank 2 drives it: a held 1 pF with about 1 kOhm behind it.

@@ -21,13 +21,7 @@ ctank rfp rfn {ctank}
 vck ck 0 pulse(0 {vdd} {tck} 100p 100p {0.5/fclk-100p} {1/fclk})
 rck ck clk 50
 
-* GAIN CODE
-vg2 g2s 0 {vdd*floor(code/4)}
-vg1 g1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vg0 g0s 0 {vdd*(code-2*floor(code/2))}
-rg2 g2s g2 1k
-rg1 g1s g1 1k
-rg0 g0s g0 1k
+.include codepins.sp
 
 * LOAD
 clp ifp 0 0.5p

@@ -55,6 +55,8 @@ The main job, the whole chain at the typical corner, printing gain and IF (CORNE
 make l1
 ```
 
+`signoff sim` judges every l1 row at the code it is given, so at code 7 it reports gain_low as missed and exits with status 1. The printed gain_db and if_mhz are the figures to read.
+
 The whole check that CI runs, the measurement tests and then sign-off on every configuration in `signoff/`, ending with a line `N passed, N failed`:
 
 ```

@@ -7,3 +7,7 @@ The cause is the held capacitor. With the clock high at time zero rank 1 tracks,
 The fix keeps the clock low at time zero, so the bootstrap is reset and rank 2 tracks, and gives C1 its held level with `.ic` (0.3 V, near the buffer output). `.ic` holds the node only for the transient's initial solution, so the hold capacitor floats from the first step on. The transient's initial solution then converges directly at every corner.
 
 The noise bench had the same trouble in its capacitance probes, where a switch is opened on purpose. Its noiseless ties on C1 and C2 went from 1 GOhm to 10 MOhm, which still loads the 100 MHz probe by less than 0.1 %, and rank 1 is opened with its bootstrap in the reset state of hold. Each post script now fails when its ngspice log shows a transient fallback.
+
+## Runs
+
+The failing runs were the first whole `signoff run signoff/bloss.toml`, on the schematic of commit 3edcfc6. The fix was checked with l1 at ss_cold and the noise bench at tt through `signoff sim` on the tree committed as d3c679f.

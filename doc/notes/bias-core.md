@@ -35,3 +35,7 @@ The first cut ran its core at 5 uA a square, in strong inversion, while the VGA 
 | ff_hot | 33.1 | 1.19 |
 
 These come from an operating point of the block with a 2/1 um NMOS diode on ibuf at each corner.
+
+## Runs
+
+The first-cut table comes from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic at each corner. The second table comes from an operating point of the block on the schematic, after the density change, with the same kind of deck. The whole-chain figures that now cover the bias are the startup row and the l1 runs of the sign-off (doc/results.md).

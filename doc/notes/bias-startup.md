@@ -17,3 +17,7 @@ The startup bench ramps the supply from 0 V with `uic` and prints the reference 
 We removed the kick device and ran the same bench at every corner. The core started on both ramps at every corner and settled to the same currents. At tt, ss_cold and ff_hot a DC operating point seeded at gn = 0 V and gp = vdd also converged to the running state. The cause is the core itself: near zero current every device is in weak inversion, where the K = 4 device carries four times the current of the diode at the same gate voltage, so the loop gain is about 4 and the zero state is unstable. Only the speed differs. Without the kick device the 1 us ramp at ss_cold reaches 10 uA in ibuf at 4.0 us instead of 0.94 us, and at the other corners the two runs differ by 0.3 us at most.
 
 As a consequence the startup row passes with the start-up removed, so a fault that only disables the start-up is not caught by ref_ua. A start-up that never turns off (sense device gate on vss) raises ref_ua at tt from 19.9 to 34.1 uA, which the row's 5 uA minimum does not catch either. We did not add a leak to make the zero state stable, because that would make the block depend on its start-up for no gain in operation.
+
+## Runs
+
+The start-up figures come from `benches/startup.sp` on the schematic at each corner, run through `signoff sim` with the first-cut core. The runs without the kick device and the seeded operating points were copies of that bench, kept outside the repository. The sign-off run of the current core gives 13.2 to 33.3 uA (doc/results.md).

@@ -19,3 +19,7 @@ The delay is now one inverter driving a 10 kOhm rppd into 35 fF of MIM, followed
 | ff_hot | 0.51 ns | 0.52 ns | 0.44, 0.46 ns | 46.8 % | 47.0 % | 114 uW |
 
 Gaps are between 50 % crossings unless marked. The 10 % columns run from the falling phase reaching 10 % of vdd to the rising phase reaching 10 %. The complements give gaps within 30 ps of these. Loads are 150 fF on p1 and p1b and 100 fF on p2 and p2b.
+
+## Runs
+
+All figures come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic at each corner with the stated loads and a clock through 50 Ohm with 100 ps edges. The phase generator has no sign-off row of its own; it runs inside every chain bench.

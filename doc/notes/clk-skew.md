@@ -13,3 +13,7 @@ We widened the predriver to 2.5/5 um, made the pass gate 2 um NMOS and 4 um PMOS
 | ss_hot | 1, 9 ps | 0.5, 10 ps | 130 to 163 ps | 117 to 147 ps |
 | ff_cold | 1, 5 ps | 1, 5 ps | 60 to 75 ps | 53 to 67 ps |
 | ff_hot | 3, 4 ps | 2, 4 ps | 70 to 91 ps | 63 to 82 ps |
+
+## Runs
+
+All figures come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic at each corner with 150 fF on p1 and p1b and 100 fF on p2 and p2b.

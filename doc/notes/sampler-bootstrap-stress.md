@@ -53,3 +53,7 @@ We repeated the check on bloss_bias, bloss_buf, bloss_th and bloss_clk with the 
 The bottom plate still undershoots at the start of hold (24 mV at tt, 46 mV at ss_cold, 29 mV at ss_hot, 11 mV at ff_cold). The real p1b approaches vdd with a slow tail and is about 0.1 V short of it at that moment, so the reset NMOS stays within vdd there (1.198 V at tt, 1.075 V at ss_cold, 1.073 V at ss_hot, 1.320 V at ff_cold). The margin is only a few millivolts at tt and ff_cold.
 
 Every excess in the table comes from the phases themselves. The bloss_clk drivers overshoot their rails as their inputs switch: p1b rises 14 to 25 mV above vdd and p1 falls 18 to 31 mV below vss just before track, and p1 rises 31 to 53 mV above vdd just before hold. The reset NMOS, the gate pull-down and the pass-gate pull-up and pull-down carry these directly. The pass PMOS (1.213 V at tt) sees the pass gate kicked 13 mV above vdd when p1 rises with this edge shape, which the pass dummy cancels only for symmetric edges. These excesses must be removed in bloss_clk.
+
+## Runs
+
+Both tables come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic: the first with ideal phases, the second with the whole chain and the real phase generator.

@@ -6,4 +6,8 @@ The replica's PMOS source (8 um by 1 um at 30 uA) feeds the input common-mode no
 
 The rank-2 PMOS current source (180 um by 0.3 um at 0.3 mA) had 57 mV of margin at ss_hot with the rank-2 level taken at its track value. We widened it to 270 um and lowered the buffer level by about 25 mV (80 um level diode, 2 um level resistor). The margin is now 91 mV at ss_hot in track and 99 mV in hold with 35 mV of signal peak added to the held level.
 
-The bias used in these runs is a bench constant-gm stand-in whose 20 uA moves from 12 uA at ss_cold to 34 uA at ff_hot. The buffer and rank-2 currents follow it, so the headroom must be checked again with the real bias block.
+The bias used in these runs is a bench constant-gm stand-in whose 20 uA moves from 12 uA at ss_cold to 34 uA at ff_hot. The buffer and rank-2 currents follow it, so the headroom was checked again with the real bias block (below).
+
+## Runs
+
+The figures above come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic with a stand-in constant-gm bias. With the real bias block the l1 runs of the sign-off print the tightest devices at the end of each run: the buffer keeps 86 mV at ss_cold and the rank-2 source 111 mV at ss_hot (doc/results.md).

@@ -16,3 +16,7 @@ We fixed it in three steps:
 | ff_cold | 4.95 GHz | -0.30 dB |
 
 The pole is measured by AC from the buffer input to c1 with gp and gn forced to the buffer output plus the track gate-source voltage taken from a transient at the same corner, and with 10 fF of estimated wiring on each of the buffer output and C1 nodes. The shorter sink costs some output resistance (gds near 2.7 mS against 52 mS of gm+gmb), which is part of the buffer's -1.5 dB at low frequency.
+
+## Runs
+
+The figures come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic with a stand-in constant-gm bias. The noise bench of the sign-off measures the same pole with the real bias at 105 C: 4.52 GHz at tt and 3.57 GHz at ss (doc/results.md).

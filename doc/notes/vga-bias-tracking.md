@@ -10,3 +10,7 @@ The pair is 120u/0.13u at about 665 uA (34 units of 20 uA, gm/Id about 16). We c
 | Draft bloss_bias (core 4u/1u at 20 uA, K = 4) | 29.88 dB | 28.29 dB | 30.02 dB | 29.74 dB | 30.89 dB |
 
 With the model the spread is -0.7/+0.6 dB. With the draft bias it is -1.6/+1.0 dB, because its core runs in strong inversion while the pair is near moderate inversion. A core at the lower density (about 1 uA per square) would bring the draft back to the model's spread.
+
+## Runs
+
+The table comes from hand-written ngspice decks of the block during its design, kept outside the repository, AC runs of the VGA on the schematic. After the bias core moved to about 1 uA a square (doc/notes/bias-core.md) and the output level to a vdd divider, the VGA bench `benches/design/vga.sp` gives 28.8 to 31.1 dB at code 7 over the corners (doc/notes/vga-output-level.md).

@@ -11,3 +11,7 @@ We fixed it in three steps:
 - Folding sources at L = 1 um.
 
 Code 7 rose to 29.8 dB and the input capacitance fell to 170 fF. About 1 dB is still lost between the pair and the output (0.88 of the current arrives).
+
+## Runs
+
+The figures come from hand-written ngspice decks of the block during its design, kept outside the repository, AC runs of the VGA on the schematic at tt.

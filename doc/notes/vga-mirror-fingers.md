@@ -6,3 +6,7 @@ Two mirror errors showed up while sizing bloss_vga.
 - A PMOS follower of 80u in two 40u fingers had a threshold of 0.58 V instead of 0.37 V. Across 1u to 40u fingers the PMOS threshold stays near 0.365 V up to 15u and then climbs (0.40 V at 20u, 0.55 V at 40u). We keep every PMOS finger at 10u or less.
 
 Every mirror in the block is now built from one unit finger: NMOS 14u/2u at 20 uA and PMOS 10u/1u (two fingers for 20 uA). The replica and the switched triode devices share 2u fingers.
+
+## Runs
+
+The figures come from hand-written ngspice decks of the block during its design, kept outside the repository, operating points of single devices and mirrors on the schematic at tt.

@@ -37,3 +37,7 @@ The l1 gain at code 7 is 27.93 dB at ff_hot (27.30 dB before) and 27.01 dB at tt
 - The full peak with a 6 mV input offset (about 0.2 V a side) does not fit at ss_hot or ff_hot. At those corners the PMOS cascode and the sinks each need close to 0.2 V for saturation, and the folding source at ff_hot keeps 190 mV more than it needs. The cascode bias (xcas_ref with xcas_drop) makes the folding-source drop grow with the bias current faster than the source's own saturation voltage. We tried other densities for xcas_ref and other lengths for xcas_drop, and none of them reduced the spread between ss_cold and ff_hot below about 100 mV. A fix needs a cascode bias whose drop carries a fixed part as well as the overdrive part.
 - The folding source at ss_cold keeps only 45 mV at DC. This was 48 mV before the change, so it is not caused by the output level.
 - The output common mode falls by about 45 mV when the input common mode rises from 0.75 V to 0.9 V, because the loop gain is low. At an input of 0.9 V, xreplica_src at ss_hot (-36 mV) and xcasn_p at ff_hot (-26 mV) leave saturation. Both were like this before the change.
+
+## Runs
+
+The VGA gains, poles and phase margins come from `signoff sim benches/design/design.toml vga` and `signoff sim signoff/bloss.toml cmfb` at each corner, and headroom_vga_mv from `signoff sim signoff/bloss.toml l1` at tt and ff_hot, all on the schematic of the tree committed as 7177c61. The DC margins come from a hand deck of the bias and VGA on the schematic, kept outside the repository.

@@ -1,4 +1,4 @@
-* Bloss SFDR, coherent tone at the lowest code
+* Bloss SFDR, coherent tone at the lowest code, at the IF and at the rank-2 output
 .include ../circuits/bloss.spice
 .include lib/frontend.sp
 
@@ -15,8 +15,9 @@
 
 .control
 set wr_singlescale
-save v(ifp) v(ifn)
+save v(ifp) v(ifn) v(xdut.tp) v(xdut.tn)
 run
 wrdata sfdr.dat v(ifp) v(ifn)
+wrdata rank2.dat v(xdut.tp) v(xdut.tn)
 print fclk fin tck tstart nsamples > sfdr.par
 .endc

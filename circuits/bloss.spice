@@ -9,7 +9,11 @@ xclk vdd vss clk p1 p1b p2 p2b bloss_clk
 xvga vdd vss tp tn ifp ifn g2 g1 g0 ivga bloss_vga
 
 * WIRE LOADS
-* Estimates for a floorplan of the blocks in a row, about 20 fF per 100 um of minimum metal.
+* Estimates for the wires between blocks, about 20 fF per 100 um of minimum metal. The
+* track-and-hold is drawn and extracted, so the phase lines along its two halves and every
+* wire inside it are in its netlist. What remains is estimated because the other blocks and
+* the floorplan are not drawn: the hops from the buffer, the phase generator and the bias
+* to the block's edge, rank 2 to the VGA, and the pins.
 xwrfp rfp vss cparasitic c=10f     ; pad side, short
 xwrfn rfn vss cparasitic c=10f
 xwbp bp vss cparasitic c=15f       ; buffer to switch, kept short
@@ -18,10 +22,10 @@ xwtp tp vss cparasitic c=20f       ; rank 2 to VGA
 xwtn tn vss cparasitic c=20f
 xwifp ifp vss cparasitic c=20f     ; VGA to output pin
 xwifn ifn vss cparasitic c=20f
-xwp1 p1 vss cparasitic c=30f       ; phases run along both halves
-xwp1b p1b vss cparasitic c=30f
-xwp2 p2 vss cparasitic c=30f
-xwp2b p2b vss cparasitic c=30f
+xwp1 p1 vss cparasitic c=10f       ; phase generator to the block's edge
+xwp1b p1b vss cparasitic c=10f
+xwp2 p2 vss cparasitic c=10f
+xwp2b p2b vss cparasitic c=10f
 xwck clk vss cparasitic c=10f
 xwibuf ibuf vss cparasitic c=10f   ; bias lines
 xwith ith vss cparasitic c=10f

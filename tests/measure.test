@@ -255,4 +255,55 @@ test sfdr-held-2 {a record that is not coherent is refused} -setup {
     conversion::sfdr [file join $scratch incoherent.dat] [file join $scratch incoherent.par]
 } -returnCodes error -match glob -result {the tone is not coherent*}
 
+# GATE STRESS
+
+# Three nodes over a window from 1 to 3 ns: a gate overshooting to 1.4 V at 2 ns, a source at
+# 0.3 V and a drain that falls to -0.2 V before the window opens.
+proc stress_case {path {rows {}}} {
+    set times {0 0.5e-9 1e-9 2e-9 3e-9 3.2e-9}
+    set gate {0.0 1.0 1.2 1.4 1.2 1.2}
+    set source {0.3 0.3 0.3 0.3 0.3 0.3}
+    set drain {-0.2 0.1 0.1 0.1 0.3 0.3}
+    synthetic::write $path.dat [list $times $gate $source $drain]
+    set channel [open $path.par w]
+    puts $channel "fclk 1e9 tstart 1e-9 nwin 2"
+    close $channel
+}
+
+test stress-1 {gate-source and gate-drain peaks inside the window} -setup {
+    stress_case [file join $scratch stress]
+} -body {
+    set stress [conversion::gate_stress [file join $scratch stress.dat] [file join $scratch stress.par] \
+        {g s d} {one {g d s}}]
+    list [near [dict get $stress gate_source_v] 1.1 1e-9] [near [dict get $stress gate_drain_v] 1.3 1e-9]
+} -result {1 1}
+
+test stress-2 {the worst device is taken whichever comes first} -setup {
+    stress_case [file join $scratch stress]
+} -body {
+    set path [file join $scratch stress]
+    set first [conversion::gate_stress $path.dat $path.par {g s d} {mild {s d g} harsh {g d s}}]
+    set second [conversion::gate_stress $path.dat $path.par {g s d} {harsh {g d s} mild {s d g}}]
+    list [dict get $first gate_drain_v_device] [dict get $second gate_drain_v_device] \
+        [near [dict get $first gate_drain_v] [dict get $second gate_drain_v] 0]
+} -result {harsh harsh 1}
+
+test stress-3 {vss is ground} -setup {
+    stress_case [file join $scratch stress]
+} -body {
+    set stress [conversion::gate_stress [file join $scratch stress.dat] [file join $scratch stress.par] \
+        {g s d} {one {g vss s}}]
+    near [dict get $stress gate_drain_v] 1.4 1e-9
+} -result 1
+
+test stress-4 {a node missing from the data fails} -setup {
+    stress_case [file join $scratch stress]
+} -body {
+    conversion::gate_stress [file join $scratch stress.dat] [file join $scratch stress.par] {g s d} {one {g c1p s}}
+} -returnCodes error -match glob -result {device one: no node c1p*}
+
+test stress-5 {a garbled data file fails} -body {
+    conversion::gate_stress [file join $here cases garbled.dat] [file join $scratch stress.par] {g s d x} {one {g d s}}
+} -returnCodes error -match glob -result {*'0.8q' is not a number}
+
 cleanupTests

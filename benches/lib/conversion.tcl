@@ -116,4 +116,46 @@ proc conversion::sfdr {data_path parameter_path} {
     return [dict create sfdr_db [signal::sfdr_db $samples $bin] output_mv [expr {$amplitude * 1e3}]]
 }
 
+# Largest gate-source and gate-drain voltage over the window of an l1-type run, across devices
+# given as a dict of name -> {gate drain source}. The data columns are time and then the nodes
+# named in order; vss is ground. Returns a dict of gate_source_v, gate_drain_v and the devices
+# that set them.
+proc conversion::gate_stress {data_path parameter_path nodes devices} {
+    set run [signal::read_parameters $parameter_path {fclk tstart nwin}]
+    dict with run {}
+    set columns [signal::read_table $data_path [expr {[llength $nodes] + 1}]]
+    set times [lindex $columns 0]
+    signal::check_times $times
+    set tend [expr {$tstart + round($nwin) / $fclk}]
+    if {[lindex $times 0] > $tstart || [lindex $times end] < $tend} {
+        error "the record does not cover the window $tstart to $tend"
+    }
+    set voltage [dict create vss [lrepeat [llength $times] 0.0]]
+    foreach node $nodes column [lrange $columns 1 end] {
+        dict set voltage $node $column
+    }
+    set worst [dict create gate_source_v -Inf gate_drain_v -Inf]
+    dict for {device terminals} $devices {
+        foreach terminal $terminals {
+            if {![dict exists $voltage $terminal]} {
+                error "device $device: no node $terminal in the data"
+            }
+        }
+        lassign $terminals gate drain source
+        foreach figure {gate_source_v gate_drain_v} other [list $source $drain] {
+            set most 0.0
+            foreach t $times g [dict get $voltage $gate] x [dict get $voltage $other] {
+                if {$t >= $tstart && $t <= $tend && abs($g - $x) > $most} {
+                    set most [expr {abs($g - $x)}]
+                }
+            }
+            if {$most > [dict get $worst $figure]} {
+                dict set worst $figure $most
+                dict set worst ${figure}_device $device
+            }
+        }
+    }
+    return $worst
+}
+
 package provide conversion 1.0

@@ -3,11 +3,15 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture
 
 # Main job: the whole chain at one corner, gain and IF.
+# signoff sim also judges every l1 row at the forced code (gain_low at code 7, say), so the job
+# passes when the chain printed both figures, and fails when either is missing.
 l1:
-	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --out build/l1 | tee build/l1.log
+	@grep -Eq '(^|[ ,])gain_db=-?[0-9]' build/l1.log && grep -Eq '(^|[ ,])if_mhz=[0-9]' build/l1.log
 
 # What CI runs.
 check:
@@ -47,3 +51,25 @@ convergence-base-sfdr:
 
 convergence-tight-sfdr:
 	-$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr
+
+# Shortest benches where the corner ranges cross, on 3 cores. A run that misses a row exits
+# non-zero, so both statuses are ignored and the record shows the misses.
+crossings:
+	-$(SIGNOFF) run benches/design/crossings.toml -j 3 --out build/crossings/rows
+	-$(SIGNOFF) sim benches/design/crossings.toml vga --at code=0,7 -j 3 --out build/crossings/vga
+	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md
+
+# Drawn track-and-hold under build/layout. Magic's GDS lacks the rppd's EXTBlock, added after.
+layout-gds:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bloss_th.tcl < /dev/null
+	$(PYTHON_EXE) layout/extblock.py build/layout/bloss_th.gds
+
+# The netlist that the benches simulate: Magic's extraction with each device's fingers joined.
+# The extraction is taken with the joined netlist unset, because it is made from it.
+layout: layout-gds
+	$(SIGNOFF) extract -D fingers= signoff/bloss_th.toml bloss_th
+	tclsh layout/fingers.tcl build/extracted/bloss_th.spice build/layout/bloss_th.fingers.spice
+
+# Picture of the drawn layout for the docs, not run by CI
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/bloss_th.gds doc/layout_th.png

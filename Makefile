@@ -55,6 +55,8 @@ convergence-tight-sfdr:
 # Shortest benches where the corner ranges cross, on 3 cores. A run that misses a row exits
 # non-zero, so both statuses are ignored and the record shows the misses.
 crossings:
+	@mkdir -p build/crossings
+	@(git rev-parse --short HEAD && git status --porcelain -- circuits benches) > build/crossings/tree.txt
 	-$(SIGNOFF) run benches/design/crossings.toml -j 3 --out build/crossings/rows
 	-$(SIGNOFF) sim benches/design/crossings.toml vga --at code=0,7 -j 3 --out build/crossings/vga
 	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md

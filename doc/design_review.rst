@@ -96,7 +96,7 @@ Second reading
      - Severity
      - Fix
      - Covered by
-   * - 10
+   * - 2a
      - The once-a-period reads see neither the hold's sinc loss (0.97 dB at 15.42 MHz) nor
        the VGA pole, so they overstate the IF gain by about 1.4 dB.
      - serious
@@ -105,7 +105,7 @@ Second reading
        ``gain_read_db`` for comparison.
      - ``tests/measure.test`` (l1-1 checks both against a held waveform with known sinc and
        pole loss); the gain rows.
-   * - 11
+   * - 2b
      - The DC offset of the buffer, rank-2 and VGA pairs, times the top-code gain, can push
        a VGA output out of its room at 1.08 V, while mismatch runs only at tt.
      - moderate
@@ -119,6 +119,6 @@ Second reading
        vga_offset_headroom.
 
 Two items were found on the way and are listed as pending rather than fixed: the VGA output
-headroom with the offset (row 11), and the phase outputs of the phase generator, which
+headroom with the offset (row 2b), and the phase outputs of the phase generator, which
 overshoot the rails by up to 53 mV, so that the bootstrap's reset, pull-down and pass-gate
 devices see up to 22 mV over vdd for tens of picoseconds.

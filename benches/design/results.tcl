@@ -1,36 +1,60 @@
 package require csv
 
 # Tables of a whole sign-off run, for the README and the design notes.
+# With -crossings, the record of the crossings run (make crossings) instead.
+set mode sign-off
+if {[lindex $argv 0] eq "-crossings"} {
+    set mode crossings
+    set argv [lrange $argv 1 end]
+}
 lassign $argv folder record
-set table [file join $folder spec values.csv]
-if {![file readable $table]} {
-    error "no sign-off figures at $table: run signoff first"
+
+# Rows of a run, from its values.csv
+proc read_values {table} {
+    if {![file readable $table]} {
+        error "no sign-off figures at $table: run signoff first"
+    }
+    set channel [open $table r]
+    set header [csv::split [gets $channel]]
+    if {$header ne {row where value unit netlist}} {
+        error "$table has columns $header"
+    }
+    set values [dict create]
+    while {[gets $channel line] >= 0} {
+        lassign [csv::split $line] row where value unit netlist
+        dict set values $row $where [list $value $unit $netlist]
+    }
+    close $channel
+    return $values
 }
-set channel [open $table r]
-set header [csv::split [gets $channel]]
-if {$header ne {row where value unit netlist}} {
-    error "$table has columns $header"
+
+# Every figure that a deck or its post script printed in one run folder, as name = number
+# lines read the way signoff reads them: the last value counts, and ngspice's stack size is no figure.
+proc run_figures {path} {
+    set figures [dict create]
+    foreach log {post.log run.log command.log} {
+        set file [file join $path $log]
+        if {![file readable $file]} continue
+        set channel [open $file r]
+        set text [read $channel]
+        close $channel
+        foreach line [split $text \n] {
+            if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$} $line -> name value rest]
+                && [string is double -strict $value] && [string trim $rest] ne "bytes."} {
+                dict set figures [string tolower $name] $value
+            }
+        }
+    }
+    return $figures
 }
-set values [dict create]
-while {[gets $channel line] >= 0} {
-    lassign [csv::split $line] row where value unit netlist
-    dict set values $row $where [list $value $unit $netlist]
-}
-close $channel
 
 # A figure that a post script or deck printed, from one run folder's logs.
 proc printed {folder bench run name} {
-    foreach log {post.log run.log command.log} {
-        set path [file join $folder spec $bench $run $log]
-        if {![file readable $path]} continue
-        set channel [open $path r]
-        set text [read $channel]
-        close $channel
-        if {[regexp -line "^$name\\s*=\\s*(\\S+)" $text -> value]} {
-            return [format %.2f $value]
-        }
+    set figures [run_figures [file join $folder spec $bench $run]]
+    if {![dict exists $figures $name]} {
+        error "no $name in the $bench run $run"
     }
-    error "no $name in the $bench run $run"
+    return [format %.2f [dict get $figures $name]]
 }
 
 proc value {values row where} {
@@ -40,10 +64,237 @@ proc value {values row where} {
     return [format %.2f [lindex [dict get $values $row $where] 0]]
 }
 
-set corners {tt ss_cold ss_hot ff_cold ff_hot}
 if {[catch {exec git rev-parse --short HEAD} commit]} {
     set commit "an unknown commit"
 }
+
+# CROSSINGS
+
+# Bench and corner names and [[spec]] rows of a configuration
+proc read_config {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set benches {}
+    set corners {}
+    set rows {}
+    set table ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
+            if {$table eq "spec"} {
+                lappend rows [dict create at {}]
+            }
+            continue
+        }
+        if {[string match {[[]*} $line]} {
+            set table ""
+            continue
+        }
+        if {![regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} continue
+        if {$table eq "bench" && $key eq "name"} {
+            lappend benches [string trim $value {"}]
+        }
+        if {$table eq "corner" && $key eq "name"} {
+            lappend corners [string trim $value {"}]
+        }
+        if {$table eq "spec"} {
+            if {$key eq "at"} {
+                set pairs [dict create]
+                foreach {- name values} [regexp -all -inline {(\w+)\s*=\s*(\[[^]]*\]|[^,{}]+)} $value] {
+                    dict set pairs $name [string map {, " "} [string trim $values {[] }]]
+                }
+                set value $pairs
+            } else {
+                set value [string trim $value {"}]
+            }
+            set row [lindex $rows end]
+            dict set row $key $value
+            lset rows end $row
+        }
+    }
+    return [list $benches $corners $rows]
+}
+
+# A run folder's name split into its corner and its conditions (code_7_offset_mv_0)
+proc split_run {run corners} {
+    foreach corner [lsort -decreasing -command {apply {{a b} {expr {[string length $a] - [string length $b]}}}} $corners] {
+        if {$run eq $corner || [string match "${corner}_*" $run]} {
+            set conditions {}
+            foreach {- name value} [regexp -all -inline {([a-z][a-z_]*?)_(-?[0-9.]+)(?:_|$)} [string range $run [string length $corner]+1 end]] {
+                lappend conditions $name [format %g $value]
+            }
+            return [list $corner $conditions]
+        }
+    }
+    return {}
+}
+
+# Limits of the rows that judge a figure at these conditions
+proc limits {rows figure conditions} {
+    set found {}
+    foreach row $rows {
+        if {[dict get $row figure] ne $figure} continue
+        set applies 1
+        dict for {name values} [dict get $row at] {
+            if {![dict exists $conditions $name] || [dict get $conditions $name] ni [lmap value $values {format %g $value}]} {
+                set applies 0
+            }
+        }
+        if {!$applies} continue
+        if {[dict exists $row min] && [dict exists $row max]} {
+            lappend found "[dict get $row min] to [dict get $row max]"
+        } elseif {[dict exists $row min]} {
+            lappend found "at least [dict get $row min]"
+        } else {
+            lappend found "at most [dict get $row max]"
+        }
+    }
+    return [join $found ", "]
+}
+
+proc unit_of {figure} {
+    foreach {suffix unit} {_db dB _ghz GHz _mhz MHz _hz Hz _mv mV _v V _ua uA _mw mW _deg deg _pct %} {
+        if {[string match *$suffix $figure]} {
+            return $unit
+        }
+    }
+    return ""
+}
+
+# Record of the crossings run: signoff run in folder/rows, signoff sim of the VGA in folder/vga
+proc crossings_record {folder record commit config} {
+    package require json
+    set report [file join $folder rows report.json]
+    if {![file readable $report]} {
+        error "no crossings run at $folder: run make crossings first"
+    }
+    lassign [read_config $config] benches corners rows
+
+    # runs, grouped by bench and conditions
+    set groups [dict create]
+    set described [dict create]
+    foreach path [lsort [glob -nocomplain -type d [file join $folder * spec * *]]] {
+        set bench [file tail [file dirname $path]]
+        set parts [split_run [file tail $path] $corners]
+        if {$parts eq ""} continue
+        lassign $parts corner conditions
+        dict set groups [list $bench $conditions] $corner [run_figures $path]
+        set deck [file join $path run.sp]
+        if {![dict exists $described $corner] && [file readable $deck]} {
+            set channel [open $deck r]
+            regexp {^\* run at (.*)$} [gets $channel] -> description
+            close $channel
+            dict set described $corner $description
+        }
+    }
+
+    # tree and netlists
+    # make crossings notes the tree before the run, because files can change while it runs.
+    set snapshot [file join $folder tree.txt]
+    if {[file readable $snapshot]} {
+        set channel [open $snapshot r]
+        set changed [lassign [split [string trimright [read $channel]] \n] commit]
+        close $channel
+    } else {
+        set changed [split [exec git status --porcelain -- circuits benches] \n]
+    }
+    set date [clock format [file mtime $report] -format %Y-%m-%d -gmt 1]
+    if {![llength $changed]} {
+        set tree "commit $commit"
+    } else {
+        set files [lmap line $changed {string range $line 3 end}]
+        set tree "the working tree of $date (commit $commit with uncommitted changes to [join $files {, }])"
+    }
+    set netlists {}
+    foreach table [glob -nocomplain [file join $folder * spec values.csv]] {
+        dict for {row places} [read_values $table] {
+            dict for {where entry} $places {
+                lappend netlists [lindex $entry 2]
+            }
+        }
+    }
+    set netlists [lsort -unique $netlists]
+    set channel [open $report r]
+    set verdicts [json::json2dict [read $channel]]
+    close $channel
+
+    set lines {}
+    lappend lines "# Crossings of the corner ranges" ""
+    lappend lines "The shortest bench of each block is run once, outside CI, where the ranges of process, supply, temperature and passives cross in ways that the five sign-off corners do not cover. The buffer, the track-and-hold and the phase generator are judged in the chain (l1). The rows copy the limits of `signoff/bloss.limits.toml` and the own rows of `signoff/bloss.toml`, and the VGA bench (`benches/design/vga.sp`) has no row of its own." ""
+    lappend lines "Generated by \`make crossings\`, which runs \`signoff run benches/design/crossings.toml -j 3\` and \`signoff sim benches/design/crossings.toml vga --at code=0,7 -j 3\`, on $tree. Every figure is from the [join $netlists { and }] with the kit's corner models. The power limit of 15 mW holds at tt alone, so power has no limit here." ""
+    lappend lines "| Corner | Process, supply, temperature, passives |" "|---|---|"
+    foreach corner $corners {
+        set description [expr {[dict exists $described $corner] ? [dict get $described $corner] : "not run"}]
+        lappend lines "| $corner | $description |"
+    }
+
+    lappend lines "" "## Rows" ""
+    lappend lines "Verdict of signoff: [dict get $verdicts verdict]." ""
+    set channel [open [file join $folder rows spec table.md] r]
+    lappend lines {*}[split [string trimright [read $channel]] \n]
+    close $channel
+    set failures {}
+    dict for {check result} [dict get $verdicts checks] {
+        foreach item [dict get $result items] {
+            if {[dict get $item status] ni {pass n/a}} {
+                lappend failures "- $check, [dict get $item name] ([dict get $item status]): [dict get $item text]"
+            }
+        }
+    }
+    if {[llength $failures]} {
+        lappend lines "" "What signoff reported as failed:" "" {*}$failures
+    }
+
+    lappend lines "" "## Figures" ""
+    lappend lines "Every figure that each bench printed. A run that printed nothing under a name shows a dash."
+    set order {}
+    foreach key [dict keys $groups] {
+        lappend order [list [lsearch $benches [lindex $key 0]] [lindex $key 1] $key]
+    }
+    foreach key [lmap entry [lsort -dictionary $order] {lindex $entry 2}] {
+        lassign $key bench conditions
+        set runs [dict get $groups $key]
+        set names {}
+        dict for {corner figures} $runs {
+            foreach name [dict keys $figures] {
+                if {$name ni $names} {
+                    lappend names $name
+                }
+            }
+        }
+        set heading $bench
+        dict for {name value} $conditions {
+            append heading ", $name $value"
+        }
+        lappend lines "" "### $heading" ""
+        lappend lines "| Figure | Unit | Limit | [join $corners { | }] |"
+        lappend lines "|---|---|---|[string repeat ---| [llength $corners]]"
+        foreach name $names {
+            set cells {}
+            foreach corner $corners {
+                if {[dict exists $runs $corner $name]} {
+                    lappend cells [format %.5g [dict get $runs $corner $name]]
+                } else {
+                    lappend cells -
+                }
+            }
+            lappend lines "| $name | [unit_of $name] | [limits $rows $bench.$name $conditions] | [join $cells { | }] |"
+        }
+    }
+
+    set channel [open $record w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+if {$mode eq "crossings"} {
+    crossings_record $folder $record $commit benches/design/crossings.toml
+    exit 0
+}
+
+set values [read_values [file join $folder spec values.csv]]
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
 
 set lines {}
 lappend lines "# Results of the sign-off run" ""

@@ -48,6 +48,8 @@ save @n.xprobe_p.nsg13_lv_pmos[vds] @n.xprobe_p.nsg13_lv_pmos[vdss] @n.xprobe_n.
 save @n.xdut.xvga.xtail_p.nsg13_lv_nmos[vds] @n.xdut.xvga.xtail_p.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xpair_p.nsg13_lv_nmos[vds] @n.xdut.xvga.xpair_p.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vds] @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vdss]
+save @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vds] @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vdss]
+save @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vds] @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds] @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]
 save @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vds] @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vdss]
 save @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vds] @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vdss]
@@ -74,20 +76,20 @@ let buf = least(nmargin(@n.xdut.xbuf.xsinkp.nsg13_lv_nmos[vds], @n.xdut.xbuf.xsi
 let th = least(pmargin(@n.xprobe_p.nsg13_lv_pmos[vds], @n.xprobe_p.nsg13_lv_pmos[vdss]), pmargin(@n.xprobe_n.nsg13_lv_pmos[vds], @n.xprobe_n.nsg13_lv_pmos[vdss]))
 let vga = least(nmargin(@n.xdut.xvga.xtail_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xtail_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xpair_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xpair_p.nsg13_lv_nmos[vdss]))
 let vga = least(vga, nmargin(@n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vds], @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vdss]))
+let vga = least(vga, least(nmargin(@n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vds], @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vdss])))
 let vga = least(vga, pmargin(@n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds], @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]))
 let cascode = least(pmargin(@n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vds], @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vdss]), pmargin(@n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vds], @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vdss]))
 let sink = least(nmargin(@n.xdut.xvga.xsink_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xsink_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xsink_n.nsg13_lv_nmos[vds], @n.xdut.xvga.xsink_n.nsg13_lv_nmos[vdss]))
-meas tran buf_least min buf from=$&tstart to=$&tend
-meas tran th_least min th from=$&tstart to=$&tend
-meas tran vga_least min vga from=$&tstart to=$&tend
-meas tran cascode_least min cascode from=$&tstart to=$&tend
-meas tran sink_least min sink from=$&tstart to=$&tend
-let headroom_buf_mv = 1000*buf_least
-let headroom_th_mv = 1000*th_least
-let headroom_vga_mv = 1000*vga_least
-let headroom_cascode_mv = 1000*cascode_least
-let headroom_sink_mv = 1000*sink_least
-print headroom_buf_mv headroom_th_mv headroom_vga_mv headroom_cascode_mv headroom_sink_mv
+let buf_mv = 1000*buf
+let th_mv = 1000*th
+let vga_mv = 1000*vga
+let cascode_mv = 1000*cascode
+let sink_mv = 1000*sink
+meas tran headroom_buf_mv min buf_mv from=$&tstart to=$&tend
+meas tran headroom_th_mv min th_mv from=$&tstart to=$&tend
+meas tran headroom_vga_mv min vga_mv from=$&tstart to=$&tend
+meas tran headroom_cascode_mv min cascode_mv from=$&tstart to=$&tend
+meas tran headroom_sink_mv min sink_mv from=$&tstart to=$&tend
 
 * GATE STRESS
 * Written before linearize, because the phase edges overshoot for only tens of ps.

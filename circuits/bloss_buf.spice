@@ -15,16 +15,24 @@ xsinkp outp nbias vss vss sg13_lv_nmos w=486u l=0.25u ng=324 as=92.79p ad=92.34p
 xsinkn outn nbias vss vss sg13_lv_nmos w=486u l=0.25u ng=324 as=92.79p ad=92.34p ps=612.7u pd=609.1u ; 3 mA, 0.09 V overdrive
 
 * REPLICA
-xmirror pgate nbias vss vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.08p ad=1.08p ps=7.44u pd=7.44u ; 30 uA
+* The loop through vcm holds a copy of one follower side at the level below. The copy
+* has its drain at vdd and sink fingers under it, like the followers, so it stays 55 mV
+* above bp at any vdd.
+xreplica vdd vcm copy vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; four follower fingers at 3.4x lower density, 55 mV above bp
+xcopysink copy nbias vss vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.08p ad=1.08p ps=7.44u pd=7.44u ; three sink fingers
+
+* LEVEL
+xsense vcm copy levelbase vss sg13_lv_nmos w=120u l=4u ng=12 as=25.8p ad=22.8p ps=145.2u pd=124.6u ; moderate inversion, long for less process spread
+xrlevel levelbase vss vss rppd w=1u l=10u b=0 ; about 2.6 kOhm, its drop rises with temperature as the gate voltage falls
+xcvcm vcm vss cap_cmim w=30u l=30u ; 1.35 pF, dominant pole of the loop
+
+* SENSE CURRENT
+* Leave the mirror drain at pgate without a cascode. Its current then rises at ff, where
+* the PMOS gate voltage is smaller, and offsets part of the process spread of the rank-2
+* follower. A cascode here widened that spread at 105 C by about 12 mV.
+xmirror pgate nbias vss vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.08p ad=1.08p ps=7.44u pd=7.44u ; about 39 uA at tt
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; low overdrive
 xpsource vcm pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; headroom at ss_cold
-xreplica vcm vcm level vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; one follower finger
-
-* The level is a weak-inversion gate voltage plus a small drop on rppd. The first
-* falls with temperature and the second rises with the bias current.
-xleveldiode level level levelbase vss sg13_lv_nmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u ; weak inversion
-xrlevel levelbase vss vss rppd w=1u l=2u b=0 ; about 0.6 kOhm
-xcvcm vcm vss cap_cmim w=30u l=30u ; 1.35 pF
 
 * INPUT BIAS
 xrinp vcm inp vss rppd w=1u l=24u b=0 ; over 5 kOhm at bcs

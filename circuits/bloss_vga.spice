@@ -8,9 +8,16 @@ xfold_ref vbp_x vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.3
 xfold_ref_cas vbp vbc vbp_x vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; cascode density, sets unit drain voltage
 xbias_cas vbc ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit
 xcas_ref vbq vbq vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; unit
-xcas_drop vbq vbc vss rppd w=1u l=60u b=0 ; folding source drain-source voltage, tracks overdrive
+* The folding source's drop is an NMOS diode, which falls with temperature, over a short rppd,
+* whose drop rises with the bias current. The source keeps 80 to 160 mV over saturation at every
+* corner, where a long rppd alone kept 45 mV at ss_cold and 188 mV at ff_hot.
+xcas_shift vbq vbq casx vss sg13_lv_nmos w=42u l=2u ng=3 as=10.08p ad=10.08p ps=57.44u pd=57.44u ; three units wide
+xcas_drop casx vbc vss rppd w=1u l=5u b=0
 xbias_low vbpl ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u ; unit
 xlow_ref vbpl vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; low density for sources near vdd
+xsink_ref sinkx vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; folding source unit
+xsink_ref_cas sinkg vbc sinkx vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xsink_dio sinkg sinkg vss vss sg13_lv_nmos w=42u l=2u ng=3 as=10.08p ad=10.08p ps=57.44u pd=57.44u ; a third of the unit density
 
 * INPUT PAIR
 * Drains cross so that outp follows inp.
@@ -23,15 +30,17 @@ xcasn_p foldp vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p p
 xcasn_n foldn vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
 
 * FOLD AND OUTPUT
-xfold_p foldp vbp vdd vdd sg13_lv_pmos w=860u l=1u ng=86 as=166.4p ad=163.4p ps=913.28u pd=892.68u ; 43 units
-xfold_n foldn vbp vdd vdd sg13_lv_pmos w=860u l=1u ng=86 as=166.4p ad=163.4p ps=913.28u pd=892.68u ; 43 units
+xfold_p foldp vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
+xfold_n foldn vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
 xcasp_p outp vbc foldp vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
 xcasp_n outn vbc foldn vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
-* Sinks raise the cascode current, and so its gm, above what the load alone takes.
-xsink_p outp ib vss vss sg13_lv_nmos w=98u l=2u ng=7 as=20.72p ad=20.72p ps=114.96u pd=114.96u ; 7 units
-xsink_n outn ib vss vss sg13_lv_nmos w=98u l=2u ng=7 as=20.72p ad=20.72p ps=114.96u pd=114.96u ; 7 units
-xload_p outp vss vss rppd w=2u l=42u b=0 ; gm R_L ratio
-xload_n outn vss vss rppd w=2u l=42u b=0 ; gm R_L ratio
+* Sinks raise the cascode current, and so its gm, above what the load alone takes. They have their
+* own diode at a third of the unit density, because at the unit density they needed 0.2 V at ss_hot.
+* The folding sources gave up the same 80 uA as the sinks, so that the common-mode pair keeps its share.
+xsink_p outp sinkg vss vss sg13_lv_nmos w=126u l=2u ng=9 as=26.04p ad=26.04p ps=143.72u pd=143.72u ; 3 units
+xsink_n outn sinkg vss vss sg13_lv_nmos w=126u l=2u ng=9 as=26.04p ad=26.04p ps=143.72u pd=143.72u ; 3 units
+xload_p outp vss vss rppd w=2u l=38u b=0 ; gm R_L ratio
+xload_n outn vss vss rppd w=2u l=38u b=0 ; gm R_L ratio
 
 * DEGENERATION
 * Split triode devices meet at tap. All share L = 0.5u, and the switched ones use 2u fingers like the replica.
@@ -72,8 +81,8 @@ xavg_n outn avg vss rppd w=0.5u l=150u b=0 ; 78k, part of R_L
 xshift_src sense vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xshift vss avg sense sense sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
 * The reference divides vdd, because a bias current through rppd rose to 0.69 V at ff_hot and starved the PMOS cascodes.
-xref_top vdd ref vss rppd w=0.5u l=118u b=0 ; ref at 0.345 vdd
-xref ref vss vss rppd w=0.5u l=62u b=0 ; 13 uA at tt
+xref_top vdd ref vss rppd w=0.5u l=116u b=0 ; ref at 0.356 vdd
+xref ref vss vss rppd w=0.5u l=64u b=0 ; 13 uA at tt
 xrefshift_src refshift vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xrefshift vss ref refshift refshift sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
 xcmfb_p foldp sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node

@@ -13,4 +13,4 @@ With the model the spread is -0.7/+0.6 dB. With the draft bias it is -1.6/+1.0 d
 
 ## Runs
 
-The table comes from hand-written ngspice decks of the block during its design, kept outside the repository, AC runs of the VGA on the schematic. After the bias core moved to about 1 uA a square (doc/notes/bias-core.md) and the output level to a vdd divider, the VGA bench `benches/design/vga.sp` gives 28.8 to 31.1 dB at code 7 over the corners (doc/notes/vga-output-level.md).
+The table comes from hand-written ngspice decks of the block during its design, kept outside the repository, AC runs of the VGA on the schematic. After the bias core moved to about 1 uA a square (doc/notes/bias-core.md) and the output level to a vdd divider, the VGA bench `benches/design/vga.sp` gave 28.8 to 31.1 dB at code 7 over the corners (doc/notes/vga-output-level.md). After the offset-headroom change it gives 29.2 to 30.6 dB (note 'VGA: room for the input offset at the output').

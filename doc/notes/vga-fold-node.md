@@ -12,6 +12,8 @@ We fixed it in three steps:
 
 Code 7 rose to 29.8 dB and the input capacitance fell to 170 fF. About 1 dB is still lost between the pair and the output (0.88 of the current arrives).
 
+The sinks have since been cut to 3 units (60 uA) at a third of the unit density, with the folding sources at 39 units, to make room for the input offset (note 'VGA: room for the input offset at the output'). Less sink conductance on the output makes up for the lower cascode gm, and the load is 38 um long instead of 42 um for the same gain.
+
 ## Runs
 
 The figures come from hand-written ngspice decks of the block during its design, kept outside the repository, AC runs of the VGA on the schematic at tt.

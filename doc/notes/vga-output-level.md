@@ -1,6 +1,6 @@
 # VGA: output common-mode level
 
-The output common mode of bloss_vga follows the reference node ref of the common-mode loop. The reference is now an rppd divider from vdd (118u over 62u at 0.5u wide, 0.345 vdd, 13 uA at tt) in place of a 20 uA mirror copy into a single rppd.
+The output common mode of bloss_vga follows the reference node ref of the common-mode loop. The reference is now an rppd divider from vdd (118u over 62u at 0.5u wide, 0.345 vdd, 13 uA at tt, since moved to 116u over 64u and 0.356 vdd) in place of a 20 uA mirror copy into a single rppd.
 
 ## What failed
 
@@ -34,9 +34,11 @@ The l1 gain at code 7 is 27.93 dB at ff_hot (27.30 dB before) and 27.01 dB at tt
 
 ## Open points
 
-- The full peak with a 6 mV input offset (about 0.2 V a side) does not fit at ss_hot or ff_hot. At those corners the PMOS cascode and the sinks each need close to 0.2 V for saturation, and the folding source at ff_hot keeps 190 mV more than it needs. The cascode bias (xcas_ref with xcas_drop) makes the folding-source drop grow with the bias current faster than the source's own saturation voltage. We tried other densities for xcas_ref and other lengths for xcas_drop, and none of them reduced the spread between ss_cold and ff_hot below about 100 mV. A fix needs a cascode bias whose drop carries a fixed part as well as the overdrive part.
-- The folding source at ss_cold keeps only 45 mV at DC. This was 48 mV before the change, so it is not caused by the output level.
+- The full peak with a 6 mV input offset (about 0.2 V a side) does not fit at ss_hot or ff_hot. At those corners the PMOS cascode and the sinks each need close to 0.2 V for saturation, and the folding source at ff_hot keeps 190 mV more than it needs. The cascode bias (xcas_ref with xcas_drop) makes the folding-source drop grow with the bias current faster than the source's own saturation voltage. We tried other densities for xcas_ref and other lengths for xcas_drop, and none of them reduced the spread between ss_cold and ff_hot below about 100 mV. A fix needs a cascode bias whose drop carries a fixed part as well as the overdrive part. Such a bias is now in place (note 'VGA: room for the input offset at the output', section Attempts), and the folding source keeps 78 to 162 mV at DC over the corners.
+- The folding source at ss_cold kept only 45 mV at DC. This was 48 mV before the change, so it was not caused by the output level. The new cascode bias gives it 162 mV.
 - The output common mode falls by about 45 mV when the input common mode rises from 0.75 V to 0.9 V, because the loop gain is low. At an input of 0.9 V, xreplica_src at ss_hot (-36 mV) and xcasn_p at ff_hot (-26 mV) leave saturation. Both were like this before the change.
+
+The tables above describe the VGA of commit 7177c61. The cascode bias, sinks, folding sources, load and divider have changed since, and the current gains, poles and phase margins are in the note 'VGA: room for the input offset at the output', section Results.
 
 ## Runs
 

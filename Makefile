@@ -26,7 +26,7 @@ sim:
 
 # Tables of the last whole sign-off run
 results:
-	tclsh benches/design/results.tcl build/signoff/bloss doc/results.md
+	tclsh benches/design/results.tcl build/signoff/bloss doc/results.md build/signoff/bloss_th
 
 # Recorded runs outside CI
 l1-ss-hot:

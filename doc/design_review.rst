@@ -118,7 +118,65 @@ Second reading
      - gain_top_offset (25.3 dB or more at both slow corners); the pending item
        vga_offset_headroom.
 
-Two items were found on the way and are listed as pending rather than fixed: the VGA output
-headroom with the offset (row 2b), and the phase outputs of the phase generator, which
-overshoot the rails by up to 53 mV, so that the bootstrap's reset, pull-down and pass-gate
-devices see up to 22 mV over vdd for tens of picoseconds.
+Two items were found on the way and were listed as pending rather than fixed: the VGA output
+headroom with the offset (row 2b, carried on as row 14 below), and the rail overshoot of the
+phase generator's outputs, which puts the bootstrap's reset, pull-down and pass-gate devices
+a few tens of millivolts over vdd for tens of picoseconds. The second is now judged against
+the device rating by row 13 below and closed there.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as built: the five netlists, the benches and their post
+scripts, the output of the whole check on a clean clone, and the l1 waveforms at tt,
+ss_cold and ff_hot at code 7. Its findings keep the numbers of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - ``make l1``, the main job, exits with status 1 at its defaults, because ``signoff
+       sim`` judges gain_low at the forced code 7.
+     - serious
+     - The target keeps the run's log and passes when it holds both ``gain_db`` and
+       ``if_mhz``. A failed simulation or post script prints neither and still fails.
+     - ``make l1`` at tt (``doc/notes/bench-main-job-status.md``).
+   * - 11
+     - The rank-2 common mode is stated at 0.7 to 0.9 V and never measured.
+     - moderate
+     - l1 prints its mean, least and greatest over the window on both sides, and the own
+       row rank2_level holds the mean. The crossings put it at 0.693 and 0.901 V, so the
+       buffer now sets its level from a copy of the follower with its drain at vdd.
+     - rank2_level at every corner, extracted; ``make crossings``
+       (``doc/runs/crossings.md``, ``doc/notes/rank2-level-crossings.md``).
+   * - 12
+     - Headroom figures are read at the last time point, not at the swing's peak.
+     - moderate
+     - Each figure is the least drain-source voltage above saturation over the window.
+       The rank-2 sources are read through copies biased from the block's own nodes,
+       because the extracted block renumbers its devices. The output cascodes and sinks
+       and the NMOS cascodes of the VGA are watched on both sides.
+     - the l1 headroom figures at every corner (``doc/results.md``).
+   * - 13
+     - Gate overstress is judged against vdd and not against the device rating.
+     - moderate
+     - l1 prints the largest gate-source and gate-drain voltage over the window across the
+       22 bootstrap and rank-1 switch devices. Own rows hold both at the kit's 1.65 V.
+     - gate_source_stress and gate_drain_stress at every corner, extracted;
+       ``tests/measure.test`` (stress-1 to stress-5).
+   * - 14
+     - With the 11 mV 3-sigma offset at the VGA input, the output sink (ss_hot) and the
+       PMOS cascode (ff_hot) leave saturation at the top-code peak.
+     - moderate
+     - Cascode bias from an NMOS diode, lighter output sinks on their own diode and a
+       lower output level. ff_hot now keeps its room in both polarities. At ss_hot three
+       recorded attempts fail, because the output stack cannot hold 340 mV of output
+       offset at 1.08 V and 105 C, and the item stays listed with its best figures.
+     - gain_top_offset and the windowed headroom figures at ss_cold and ss_hot
+       (``doc/notes/vga-offset-headroom.md``); the pending item vga_offset_headroom.

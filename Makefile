@@ -5,12 +5,19 @@ CODE ?= 7
 
 .PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture
 
+# Corner supplies, so that rows run at another supply do not add runs to the main job
+VDD_tt := 1.2
+VDD_ss_cold := 1.08
+VDD_ss_hot := 1.08
+VDD_ff_cold := 1.32
+VDD_ff_hot := 1.32
+
 # Main job: the whole chain at one corner, gain and IF.
 # signoff sim also judges every l1 row at the forced code (gain_low at code 7, say), so the job
 # passes when the chain printed both figures, and fails when either is missing.
 l1:
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --out build/l1 | tee build/l1.log
+	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --at vdd=$(VDD_$(CORNER)) --out build/l1 | tee build/l1.log
 	@grep -Eq '(^|[ ,])gain_db=-?[0-9]' build/l1.log && grep -Eq '(^|[ ,])if_mhz=[0-9]' build/l1.log
 
 # What CI runs.
@@ -41,7 +48,7 @@ convergence: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr conv
 # A sim exits non-zero when any row misses at the forced conditions (gain_low at code 7, say),
 # so its status is ignored here and the comparison fails on a missing figure instead.
 convergence-base-l1:
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --out build/convergence/base_l1
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --out build/convergence/base_l1
 
 convergence-tight-l1:
 	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at tmax=10p --out build/convergence/tight_l1

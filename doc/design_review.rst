@@ -153,7 +153,8 @@ ss_cold and ff_hot at code 7. Its findings keep the numbers of that review.
      - l1 prints its mean, least and greatest over the window on both sides, and the own
        row rank2_level holds the mean. The crossings put it at 0.693 and 0.901 V, so the
        buffer now sets its level from a copy of the follower with its drain at vdd.
-     - rank2_level at every corner, extracted; ``make crossings``
+     - rank2_level at every corner, extracted, and its two own rows at ff, 105 C, 1.08 V and
+       at ss, -40 C, 1.32 V; ``make crossings``
        (``doc/runs/crossings.md``, ``doc/notes/rank2-level-crossings.md``).
    * - 12
      - Headroom figures are read at the last time point, not at the swing's peak.

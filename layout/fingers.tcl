@@ -1,10 +1,5 @@
 package require Tcl 8.6
 
-# Magic extracts every finger of a generated MOS as its own device. This joins the fingers
-# that share gate, bulk, length and the pair of diffusion nets into one device with w summed,
-# ng the finger count and the junction areas and perimeters summed, which is the same circuit
-# as the schematic writes it and simulates about twice as fast. Every other line is kept.
-
 namespace eval fingers {
     variable models {sg13_lv_nmos sg13_lv_pmos}
     variable scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
@@ -23,7 +18,10 @@ proc fingers::number {text} {
     return [expr {$mantissa * [dict get $scale $suffix]}]
 }
 
-# Netlist text in, netlist text out.
+# Magic extracts every finger of a generated MOS as its own device. Fingers that share gate,
+# bulk, length and the pair of diffusion nets become one device with w summed, ng the finger
+# count and the junction areas and perimeters summed, the same circuit as the schematic writes
+# it, which simulates about twice as fast. Every other line is kept.
 proc fingers::merge {text} {
     variable models
     set lines {}

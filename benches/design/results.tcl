@@ -352,7 +352,11 @@ foreach {label row at} {
 lappend lines "" "## Offset at the VGA input, code 7" ""
 lappend lines "| Corner, offset | Gain (dB) | Output cascode headroom (mV) | Output sink headroom (mV) |" "|---|---|---|---|"
 foreach corner {ss_cold ss_hot} {
-    foreach offset {-11 11} {
+    set runs [glob -nocomplain -tails -directory [file join $folder spec l1] ${corner}_code_7_offset_mv_*]
+    if {[llength $runs] == 0} {
+        error "the run has no offset runs at $corner"
+    }
+    foreach offset [lsort -real [lmap run $runs {string range $run [string length ${corner}_code_7_offset_mv_] end}]] {
         set run ${corner}_code_7_offset_mv_$offset
         lappend lines "| $corner, $offset mV | [value $values gain_top_offset "$corner code=7 offset_mv=$offset"] | [printed $folder l1 $run headroom_cascode_mv] | [printed $folder l1 $run headroom_sink_mv] |"
     }

@@ -18,6 +18,8 @@ We removed the kick device and ran the same bench at every corner. The core star
 
 As a consequence the startup row passes with the start-up removed, so a fault that only disables the start-up is not caught by ref_ua. A start-up that never turns off (sense device gate on vss) raises ref_ua at tt from 19.9 to 34.1 uA, which the row's 5 uA minimum does not catch either. We did not add a leak to make the zero state stable, because that would make the block depend on its start-up for no gain in operation.
 
+The planted fault aimed at this bench (fault_circuit_loop, `tests/faults/bias_degeneration.patch`) is therefore a slip that the row does see: the core's degeneration resistor drawn at ten times its length. It drops ref_ua to 3.6 uA at tt and 4.1 uA at ff_hot after either ramp (`signoff sim signoff/bloss.toml startup --corner tt,ff_hot` on a patched copy, working tree of 2026-12-20), and the faults check of the CI check on 133d231 caught it.
+
 ## Runs
 
 The start-up figures come from `benches/startup.sp` on the schematic at each corner, run through `signoff sim` with the first-cut core. The runs without the kick device and the seeded operating points were copies of that bench, kept outside the repository. The sign-off run of the current core gives 13.2 to 33.3 uA (doc/results.md).

@@ -57,3 +57,17 @@ Every excess in the table comes from the phases themselves. The bloss_clk driver
 ## Runs
 
 Both tables come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic: the first with ideal phases, the second with the whole chain and the real phase generator.
+
+## Against the device rating
+
+The overshoots above are judged against the kit's rating for its low-voltage MOS, 1.65 V gate-source at 125 C (SG13G2 Process Specification, section 2.1), and not against vdd. l1 prints the largest gate-source and gate-drain voltage over its window across the eleven bootstrap and switch devices of each side, from node voltages written before the record is linearised, and two own rows hold them at 1.65 V at every corner with the track-and-hold extracted.
+
+| Corner | Gate-source | Gate-drain |
+|---|---|---|
+| tt | 1.224 V | 1.233 V |
+| ss_cold | 1.109 V | 1.120 V |
+| ss_hot | 1.101 V | 1.111 V |
+| ff_cold | 1.346 V | 1.351 V |
+| ff_hot | 1.346 V | 1.345 V |
+
+The largest value stays 0.3 V under the rating, at the crossings too (1.345 V at ss, 1.32 V and -40 C, doc/runs/crossings.md), so the phases' rail overshoot is no longer an open item. These figures come from the CI check on a clean clone of commit 133d231.

@@ -42,11 +42,11 @@ The figures below are the worst case over the five corners (tt; ss at 1.08 V and
 
 The gain is the 15.42 MHz component of the continuous output over the amplitude at rfp minus rfn, so it includes the loss of the zero-order hold. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks.
 
-The offset row's 3-sigma offset comes from the tt mismatch run. On 133d231 its output offsets spread by 145 mV, 4.6 mV at the VGA input, so the row now applies 14 mV in each polarity (11 mV on the first circuit, whose run gave 115 mV). At 14 mV, `signoff sim signoff/bloss.toml l1 --corner ss_cold,ss_hot --at code=7 --at offset_mv=-14,14` on the same circuits gives 24.9 dB at ss_hot and 25.4 dB at ss_cold. With the offset, the VGA output sink and cascode still leave saturation at the swing's peak at ss_hot (and the sink at ss_cold at 14 mV), which stays on the pending list.
+The offset row's 3-sigma offset comes from the tt mismatch run. On 133d231 its output offsets spread by 145 mV, 4.6 mV at the VGA input, so the row now applies 14 mV in each polarity (11 mV on the first circuit, whose run gave 115 mV). At 14 mV the check on a clean clone of 50fd84f (same circuits, track-and-hold extracted) gives 24.9 dB at ss_hot and 25.4 dB at ss_cold. With the offset, the VGA output sink and cascode still leave saturation at the swing's peak at ss_hot (and the sink at ss_cold at 14 mV), which stays on the pending list.
 
 The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and `make layout` joins the fingers of each device into one instance before simulation. That netlist is the same circuit and ran about 1.8 times faster in one l1 run at tt on an early draft of the layout (5 min 21 s with the fingers apart, 2 min 57 s joined). signoff checks that it matches the schematic and holds Magic's wiring capacitance.
 
-The shortest bench of each block was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures. The record is `doc/runs/crossings.md` (commit de599de, schematic), and every row is met there. The rank-2 level had missed at the first two of these (0.693 and 0.901 V) until the buffer's level was mended, so two own rows keep those cases in CI, at ff_hot with 1.08 V and at ss_cold with 1.32 V. `signoff sim` of those two cases on the working tree after de599de gives 0.733 and 0.874 V.
+The shortest bench of each block was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures. The record is `doc/runs/crossings.md` (commit de599de, schematic), and every row is met there. The rank-2 level had missed at the first two of these (0.693 and 0.901 V) until the buffer's level was mended, so two own rows keep those cases in CI, at ff_hot with 1.08 V and at ss_cold with 1.32 V. The check on 50fd84f gives 0.733 and 0.874 V there, extracted.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 

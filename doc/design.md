@@ -4,7 +4,7 @@ These notes give the budgets of the circuit as they came out of the simulations.
 
 ## Operation
 
-The clock is high for half of each 16.67 ns period. Rank 1 tracks the carrier while p1 is high and samples on p1's falling edge, which is four gate delays from the clk pin. Rank 2 tracks the held C1 level while p2 is high, inside p1's low time, with gaps of 0.50 ns at ff and 1.08 ns at ss_cold. The VGA output therefore steps once a period, about 1 ns after the clock falls, and holds until the next step. The benches read the output once a period, 0.3 ns before the clock falls, for SFDR and for the comparison figure `gain_read_db`.
+The clock is high for half of each 16.67 ns period. Rank 1 tracks the carrier while p1 is high and samples on p1's falling edge, which is four gate delays from the clk pin. Rank 2 tracks the held C1 level while p2 is high, inside p1's low time, with gaps of 0.50 ns at ff and 1.08 ns at ss_cold. The VGA output therefore steps once a period, about 1 ns after the clock falls, and holds until the next step. The benches read the output once a period, 0.3 ns before the clock falls, for SFDR and for the comparison figure `gain_read_db`. The phase generator has not changed since the first circuit, and these timing figures are from its schematic runs in the CI check on 1b03961.
 
 ## Gain
 
@@ -49,4 +49,4 @@ Rank 2 dominates. Its follower and current source add about 2.5 times kT/C2 in t
 
 ## Power
 
-At tt the chain draws 11.3 mW from 1.2 V. The split by block is the first circuit's (11.5 mW): the buffer took 5.9 mA, the track-and-hold 0.7 mA, the VGA 2.3 mA, and the bias and phase generator the rest. The bias current follows the constant-gm core (13 uA at ss_cold to 33 uA at ff_hot), so the power ranges from 5.9 mW at ss_cold to 20.6 mW at ff_hot. The power row is stated at the typical corner.
+At tt the chain draws 11.3 mW from 1.2 V. The split by block is the first circuit's (11.5 mW, schematic, CI check on 1b03961): the buffer took 5.9 mA, the track-and-hold 0.7 mA, the VGA 2.3 mA, and the bias and phase generator the rest. The bias current follows the constant-gm core (13 uA at ss_cold to 33 uA at ff_hot), so the power ranges from 5.9 mW at ss_cold to 20.6 mW at ff_hot. The power row is stated at the typical corner.

@@ -163,7 +163,8 @@ ss_cold and ff_hot at code 7. Its findings keep the numbers of that review.
        The rank-2 sources are read through copies biased from the block's own nodes,
        because the extracted block renumbers its devices. The output cascodes and sinks
        and the NMOS cascodes of the VGA are watched on both sides.
-     - the l1 headroom figures at every corner (``doc/results.md``).
+     - the l1 headroom figures at every corner (``doc/results.md``,
+       ``doc/notes/bench-headroom-window.md``).
    * - 13
      - Gate overstress is judged against vdd and not against the device rating.
      - moderate

@@ -22,6 +22,10 @@ test solve-2 {a singular system fails} -body {
     signal::solve {{1 2} {2 4}} {1 2}
 } -returnCodes error -match glob -result {singular system*}
 
+test solve-3 {a system singular to rounding fails} -body {
+    signal::solve {{1 2} {2 4.000000000000001}} {1 2}
+} -returnCodes error -match glob -result {singular system*}
+
 test value-at-1 {linear interpolation between points} -body {
     signal::value_at {0 1 2} {0 10 30} 1.5
 } -result 20.0

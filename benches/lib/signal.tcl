@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require math::linearalgebra
 
 namespace eval signal {
     namespace export *
@@ -149,9 +150,10 @@ proc signal::difference {first second} {
 
 # LINEAR ALGEBRA
 
-# Solve the square system matrix * x = vector by Gaussian elimination with partial pivoting.
+# Solve the square system matrix * x = vector with tcllib's LU decomposition with partial pivoting.
+# A pivot below 1e-12 of the largest entry is taken as singular, because the solver itself stops
+# only on an exact zero.
 proc signal::solve {matrix vector} {
-    set size [llength $vector]
     set matrix [lmap row $matrix {lmap value $row {expr {double($value)}}}]
     set vector [lmap value $vector {expr {double($value)}}]
     set scale 0.0
@@ -160,46 +162,16 @@ proc signal::solve {matrix vector} {
             set scale [expr {max($scale, abs($value))}]
         }
     }
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        set best [expr {abs([lindex $matrix $column $column])}]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set candidate [expr {abs([lindex $matrix $row $column])}]
-            if {$candidate > $best} {
-                set best $candidate
-                set pivot $row
-            }
-        }
-        if {$best <= 1e-12 * $scale} {
+    set factors $matrix
+    if {[catch {math::linearalgebra::dgetrf factors}]} {
+        error "singular system: the fitted tones are not independent over this record"
+    }
+    for {set k 0} {$k < [llength $vector]} {incr k} {
+        if {abs([lindex $factors $k $k]) <= 1e-12 * $scale} {
             error "singular system: the fitted tones are not independent over this record"
         }
-        if {$pivot != $column} {
-            set swap [lindex $matrix $pivot]
-            lset matrix $pivot [lindex $matrix $column]
-            lset matrix $column $swap
-            set swap [lindex $vector $pivot]
-            lset vector $pivot [lindex $vector $column]
-            lset vector $column $swap
-        }
-        set head [lindex $matrix $column $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {[lindex $matrix $row $column] / $head}]
-            if {$factor == 0.0} continue
-            for {set k $column} {$k < $size} {incr k} {
-                lset matrix $row $k [expr {[lindex $matrix $row $k] - $factor * [lindex $matrix $column $k]}]
-            }
-            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $column]}]
-        }
     }
-    set x [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $vector $row]
-        for {set k [expr {$row + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $row $k] * [lindex $x $k]}]
-        }
-        lset x $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $x
+    return [math::linearalgebra::solvePGauss $matrix $vector]
 }
 
 # TONE FITTING

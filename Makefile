@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -82,3 +82,15 @@ layout: layout-gds
 # Picture of the drawn layout for the docs, not run by CI
 layout-picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/bloss_th.gds doc/layout_th.png
+
+# Gain at every code and corner, extracted, for the datasheet. Each corner's sim judges
+# gain_top and gain_low at every code, so its status is ignored and the record fails on a
+# missing figure instead.
+codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
+	@mkdir -p build/plots
+	tclsh benches/design/codes.tcl build/codes doc/runs/codes.md build/plots/gain_codes.dat
+
+codes-%: layout
+	@mkdir -p build/codes
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/tree.txt
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*

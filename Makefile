@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -94,3 +94,21 @@ codes-%: layout
 	@mkdir -p build/codes
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/tree.txt
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
+
+# The datasheet's plots, from the last whole sign-off run (build/signoff/bloss) and make codes
+RUN := build/signoff/bloss/spec
+plots:
+	tclsh benches/design/plotdata.tcl sfdr $(RUN)/sfdr/tt build/plots/sfdr_spectrum.dat
+	tclsh benches/design/plotdata.tcl model $(RUN)/model_sfdr/tt build/plots/model_spectrum.dat
+	tclsh benches/design/plotdata.tcl noise $(RUN)/noise/tt build/plots/noise_aliases.dat
+	gnuplot doc/plots/datasheet.gp
+
+# Noise data and power split behind the error budget, tt, extracted track-and-hold, not run by CI
+budget-runs: layout
+	@mkdir -p build/budget
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/budget/tree.txt
+	$(SIGNOFF) sim benches/design/budget.toml noise --corner tt --out build/budget/noise_tt
+	$(SIGNOFF) sim benches/design/budget.toml power --corner tt --out build/budget/power_tt
+
+budget:
+	tclsh budget/budget.tcl budget/bloss.params

@@ -95,10 +95,11 @@ test rank2-1 {rank-2 noise adds its sampled own noise to kT/C2} -setup {
     near [dict get $figures rank2_nv] $expected [expr {0.02 * $expected}]
 } -result 1
 
-test vga-1 {VGA noise is referred to its input} -setup {
+test vga-1 {VGA noise is referred to its input through the hold's sinc} -setup {
     noise_case [file join $scratch vga] vga 2.5e-17
 } -body {
-    near [dict get [folding::figures [file join $scratch vga]] vga_nv] 5.0 0.001
+    set x [expr {acos(-1.0) * 15.42e6 / 60e6}]
+    near [dict get [folding::figures [file join $scratch vga]] vga_nv] [expr {5.0 * $x / sin($x)}] 0.001
 } -result 1
 
 test total-1 {the total is the root sum of squares of the parts} -setup {

@@ -70,6 +70,7 @@ proc folding::integrate {frequencies density} {
 # Densities are differential, in V^2/Hz until the last step.
 proc folding::figures {folder} {
     variable boltzmann
+    variable pi
     set run [signal::read_parameters [file join $folder noise.par] {kelvin g1 g2 gvga fif fclk vga_total vga_input c1 c2 valid}]
     dict with run {}
     if {$valid != 1} {
@@ -121,13 +122,15 @@ proc folding::figures {folder} {
     set rank2 [expr {2.0 * [integrate $follow_f $own] / $fclk + 4.0 * $boltzmann * $kelvin / ($c2 * $fclk)}]
 
     # VGA AT THE IF
+    # The VGA's own noise is not held, so it is referred through the hold's sinc at the IF too.
     set vga [expr {max(0.0, $vga_total ** 2 - ($gvga * $vga_input) ** 2) / $gvga ** 2}]
+    set hold [expr {sin($pi * $fif / $fclk) / ($pi * $fif / $fclk)}]
 
     # REFERRED TO THE BUFFER INPUT
     set track_in [expr {$folded / $g1 ** 2}]
     set ktc1_in [expr {$ktc1 / $g1 ** 2}]
     set rank2_in [expr {$rank2 / ($g1 * $g2) ** 2}]
-    set vga_in [expr {$vga / ($g1 * $g2) ** 2}]
+    set vga_in [expr {$vga / ($g1 * $g2 * $hold) ** 2}]
     set total [expr {$track_in + $ktc1_in + $rank2_in + $vga_in}]
     return [dict create \
         input_nv [expr {sqrt($total) * 1e9}] \

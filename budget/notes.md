@@ -34,9 +34,9 @@ kT/C of each rank is 4kT/(C fs) as a differential density after sampling, so it 
 | VGA | 5.33 | 1.0 % |
 | Total | 53.23 | |
 
-The noise bench gives 53.70 nV/rtHz in the same run, so the two estimates are 0.08 dB apart. Both are under the 70 nV/rtHz limit and over the 50 nV/rtHz stretch. By term they differ in two places, which nearly cancel:
-- The tracking path (source, tank and buffer) is 18.55 nV/rtHz in the budget and 19.99 in the bench. The bench sums the measured buffer output noise at every alias to 60 GHz through the switch's response, whose pole is 11.4 GHz. That noise falls more slowly with frequency than the 4.34 GHz track pole that the budget applies, so the bench collects more aliases.
-- The VGA is 5.33 nV/rtHz in the budget and 4.77 in the bench. The bench refers the VGA's noise by the gains of the ranks alone, and the budget includes the hold's sinc at the IF (0.895).
+The noise bench gives 53.75 nV/rtHz in the same run, so the two estimates are 0.08 dB apart. Both are under the 70 nV/rtHz limit and over the 50 nV/rtHz stretch. By term they differ in one place. The tracking path (source, tank and buffer) is 18.55 nV/rtHz in the budget and 19.99 in the bench. The bench sums the measured buffer output noise at every alias to 60 GHz through the switch's response, whose pole is 11.4 GHz. That noise falls more slowly with frequency than the 4.34 GHz track pole that the budget applies, so the bench collects more aliases.
+
+The budget first showed the VGA at 5.33 nV/rtHz against the bench's 4.77, because the bench referred the VGA's noise by the gains of the ranks alone. The VGA's own noise is not held, so it meets the hold's sinc at the IF (0.895) where the signal does. The bench now includes the sinc (commit b18e4f9), and both give 5.33.
 
 The jitter-limited SNR for 2 ps rms is 34.07 dB at L1 and 36.23 dB at L2C.
 
@@ -48,14 +48,14 @@ The power of each block comes from one run of `benches/design/power.sp` at tt (`
 
 ## Where the figures come from
 
-Every figure except the limits, the jitter and the carriers is from one of two runs on commit a9158cd, with a trial configuration that adds the extracted track-and-hold (`[vars] fingers` and `[[cell]] bloss_th` of `signoff/bloss.toml`), the noise bench and the power deck to `benches/design/design.toml`:
+Every figure except the limits, the jitter and the carriers is from the two runs of `make budget-runs` on commit b18e4f9 (`benches/design/budget.toml`, the noise bench and the power deck with the extracted track-and-hold):
 
 ```
-signoff sim build/trial/budget/b.toml noise --corner tt --out build/trial/budget/noise_tt
-signoff sim build/trial/budget/b.toml power --corner tt --out build/trial/budget/power_tt
+signoff sim benches/design/budget.toml noise --corner tt --out build/budget/noise_tt
+signoff sim benches/design/budget.toml power --corner tt --out build/budget/power_tt
 ```
 
-The circuits and layout script are the same as in the CI check on 133d231, and the noise run repeats that check's tt figures (53.70 nV/rtHz, track pole 4.34 GHz, tank Q 9.99). The noise bench prints no density per stage, so these were read from the data files that the deck leaves in its run folder:
+The circuits and layout script are the same as in the CI check on 133d231, and the noise run repeats that check's tt figures (track pole 4.34 GHz, tank Q 9.99, and 53.70 nV/rtHz before the VGA term took the sinc). The noise bench prints no density per stage, so these were read from the data files that the deck leaves in its run folder:
 - `buffer_nv` is the buffer output noise at 255.42 MHz (`noise_buffer1.dat`), on the flat part of the curve between its rise at the lowest aliases and the tank. The tank inductor shorts the source's noise there.
 - `buffer_gain` and `switch_gain` are sqrt(full / track) and sqrt(track) at 1575.42 MHz in `noise_track1.dat`. Their product is the bench's g1 (0.7808).
 - `tank_nv` is the buffer output noise at 1575.42 MHz with `buffer_nv` taken off in power, divided by `buffer_gain`. It is 2.19 nV/rtHz, close to the 200 Ohm source's 2.04 nV/rtHz at 105 C times the tank's peak gain of 1.04.

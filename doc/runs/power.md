@@ -2,10 +2,10 @@
 
 The l1 bench reads the supply power of the whole chain. The design deck `benches/design/power.sp` runs the same stimulus (the L1 carrier at 10 mV peak, code 7, the 60 MHz clock) with every block's vdd through its own 0 V source, so that the split can be read from one run. The blocks and wire loads are those of `circuits/bloss.spice`, with the track-and-hold as drawn and extracted (fingers joined by `make layout`) and the other four blocks as schematics. Each figure is the mean over the same 16 clock periods that l1 uses.
 
-Command, on commit a9158cd with `benches/design/power.sp` as later committed in 040f9f5, from a trial configuration that adds the bench and the extracted track-and-hold to `benches/design/design.toml`:
+Command, `make budget-runs` on commit b18e4f9 (`benches/design/budget.toml`):
 
 ```
-signoff sim build/trial/budget/b.toml power --corner tt --out build/trial/budget/power_tt
+signoff sim benches/design/budget.toml power --corner tt --out build/budget/power_tt
 ```
 
 | Block | Power | Current at 1.2 V |
@@ -19,4 +19,3 @@ signoff sim build/trial/budget/b.toml power --corner tt --out build/trial/budget
 
 The supply source of the same run reads 11.331 mW, and the l1 bench gave 11.33 mW at tt in the CI check on 133d231. Each block's figure includes the bias current that it draws from its own vdd, so the 20 uA of ith counts in the track-and-hold and those of ibuf and ivga in the bias. The code pins and the clock are driven by bench sources and are not in any figure.
 
-The run took 2 min 8 s of CPU on one thread.

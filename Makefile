@@ -92,7 +92,7 @@ codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 
 codes-%: layout
 	@mkdir -p build/codes
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/tree.txt
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
 
 # The datasheet's plots, from the last whole sign-off run (build/signoff/bloss) and make codes

@@ -20,12 +20,26 @@ foreach corner $corners {
     }
 }
 
-set channel [open [file join $folder tree.txt] r]
-set changed [lassign [split [string trimright [read $channel]] \n] commit]
-close $channel
-set tree "commit $commit"
-if {[llength $changed]} {
-    append tree " with these files changed: [join [lmap line $changed {string trim $line}] {, }]"
+# The tree that each corner ran on, noted before its runs
+set trees [dict create]
+foreach corner $corners {
+    set path [file join $folder $corner.tree]
+    if {![file readable $path]} {
+        error "no tree noted for $corner at $path: run make codes"
+    }
+    set channel [open $path r]
+    set changed [lassign [split [string trimright [read $channel]] \n] commit]
+    close $channel
+    set tree "commit $commit"
+    if {[llength $changed]} {
+        append tree " with these files changed: [join [lmap line $changed {string trim $line}] {, }]"
+    }
+    dict lappend trees $tree $corner
+}
+if {[dict size $trees] == 1} {
+    set tree [lindex [dict keys $trees] 0]
+} else {
+    set tree [join [lmap {tree names} $trees {format "%s (%s)" $tree [join $names {, }]}] " and "]
 }
 
 set lines [list "# Gain at every code" ""]

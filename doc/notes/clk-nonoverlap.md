@@ -22,4 +22,8 @@ Gaps are between 50 % crossings unless marked. The 10 % columns run from the fal
 
 ## Runs
 
-All figures come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic at each corner with the stated loads and a clock through 50 Ohm with 100 ps edges. The phase generator has no sign-off row of its own; it runs inside every chain bench.
+All figures come from hand-written ngspice decks of the block during its design, kept outside the repository, on the schematic at each corner with the stated loads and a clock through 50 Ohm with 100 ps edges. The phase generator also runs inside every chain bench.
+
+## Sign-off bench
+
+The clk bench (`clk-order-bench.md`) now measures the same gaps with the extracted track-and-hold as the load. At ff_cold they are 0.48 and 0.52 ns, and at ss_cold 1.02 and 1.09 ns. Two own rows hold both gaps at 0.3 ns or more at every corner, the figure that the architecture gives. The figures come from `signoff sim CONFIG clk --corner CORNER` on the working tree with the bench files added, at commit b18e4f9, whose circuits are those of 50fd84f (the configuration is described in `clk-order-bench.md`).

@@ -54,7 +54,7 @@ puts $channel [join $lines \n]
 close $channel
 
 set channel [open $data w]
-puts $channel "# code $corners"
+puts $channel "code $corners"
 foreach code $codes {
     puts $channel "$code [join [lmap corner $corners {dict get $gains $corner $code}]]"
 }

@@ -99,7 +99,7 @@ codes-%: layout
 RUN := build/signoff/bloss/spec
 plots:
 	tclsh benches/design/plotdata.tcl sfdr $(RUN)/sfdr/tt build/plots/sfdr_spectrum.dat
-	tclsh benches/design/plotdata.tcl model $(RUN)/model_sfdr/tt build/plots/model_spectrum.dat
+	tclsh benches/design/plotdata.tcl sfdr $(RUN)/model_sfdr/tt build/plots/model_spectrum.dat
 	tclsh benches/design/plotdata.tcl noise $(RUN)/noise/tt build/plots/noise_aliases.dat
 	gnuplot doc/plots/datasheet.gp
 

@@ -165,6 +165,10 @@ test parameters-2 {a parameter that is not a number fails} -body {
     signal::read_parameters [file join $here cases garbled.par] {fclk fin}
 } -returnCodes error -match glob -result {*fin is not a number}
 
+test parameters-3 {a parameter file that names one parameter twice fails} -body {
+    signal::read_parameters [file join $here cases twice.par] {fclk fin}
+} -returnCodes error -match glob -result {*names fclk twice}
+
 # WHOLE L1 MEASUREMENT
 
 # Input 10 mV peak at rfp - rfn, sampled on the clock's falling edge, held with gain 20 and a

@@ -51,6 +51,13 @@ proc signal::read_parameters {path names} {
     if {[llength $words] % 2} {
         error "$path: names and values do not pair up"
     }
+    set seen {}
+    foreach {name value} $words {
+        if {$name in $seen} {
+            error "$path names $name twice"
+        }
+        lappend seen $name
+    }
     foreach name $names {
         if {![dict exists $words $name]} {
             error "$path names no $name"

@@ -1,0 +1,602 @@
+package require Tcl 8.6
+source [file join [file dirname [info script]] conversion.tcl]
+source [file join [file dirname [info script]] decks.tcl]
+
+namespace eval modelfit {
+    variable pi [expr {acos(-1.0)}]
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable settle 1e-9       ;# left out of the tone fits after each phase edge
+    variable margin 0.05e-9    ;# left out before each phase edge
+    variable grid_step 10e-12  ;# uniform grid of the tone fits
+    variable output_step 10e-12 ;# grid of the model's output in the l1 form
+    variable compressed 1.5    ;# dB below the small-signal line where the transfer fit stops
+    variable agreement 1e-9    ;# largest difference between the simulators, of full scale
+    variable front_names {buffer_gain track_pole hold_gain sample_delay transfer_delay rank2_gain rank2_offset}
+    variable code_names {vga_gain vga_pole vga_cubic vga_quintic vga_limit vga_offset}
+}
+
+# Every name that the model's parameter file must hold, once each.
+proc modelfit::parameter_names {} {
+    variable front_names
+    variable code_names
+    set names $front_names
+    foreach name $code_names {
+        for {set code 0} {$code < 8} {incr code} {
+            lappend names ${name}_$code
+        }
+    }
+    return $names
+}
+
+# EDGES AND WINDOWS
+
+# Times at which values cross level in the given direction (rise or fall), interpolated.
+proc modelfit::crossings {times values level direction} {
+    set found {}
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$previous_t ne {}} {
+            set up [expr {$previous_v < $level && $v >= $level}]
+            set down [expr {$previous_v >= $level && $v < $level}]
+            if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+                lappend found [expr {$previous_t + ($t - $previous_t) * ($level - $previous_v) / ($v - $previous_v)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $found
+}
+
+# Level halfway between the least and the most of values: a logic threshold that needs no supply.
+proc modelfit::midlevel {values} {
+    return [expr {([tcl::mathfunc::min {*}$values] + [tcl::mathfunc::max {*}$values]) / 2.0}]
+}
+
+# Each interval from an opening edge to the next closing edge, trimmed by settle after the
+# one and margin before the other, kept when it lies wholly inside start to stop.
+proc modelfit::windows {openings closings start stop settle margin} {
+    set windows {}
+    foreach opening $openings {
+        set closing {}
+        foreach candidate $closings {
+            if {$candidate > $opening} {
+                set closing $candidate
+                break
+            }
+        }
+        if {$closing eq {} || $opening < $start || $closing > $stop} continue
+        set low [expr {$opening + $settle}]
+        set high [expr {$closing - $margin}]
+        if {$high > $low} {
+            lappend windows [list $low $high]
+        }
+    }
+    return $windows
+}
+
+# The points of a record that fall inside the windows. Returns {times values}.
+proc modelfit::select {times values windows} {
+    set kept_times {}
+    set kept {}
+    set index 0
+    set count [llength $windows]
+    foreach t $times v $values {
+        while {$index < $count && $t > [lindex $windows $index 1]} {
+            incr index
+        }
+        if {$index == $count} break
+        if {$t >= [lindex $windows $index 0]} {
+            lappend kept_times $t
+            lappend kept $v
+        }
+    }
+    if {[llength $kept_times] < 10} {
+        error "the windows hold [llength $kept_times] points, too few to fit"
+    }
+    return [list $kept_times $kept]
+}
+
+# Amplitude of the tone at frequency over the windows of a record.
+proc modelfit::windowed_amplitude {times values windows frequency} {
+    lassign [select $times $values $windows] kept_times kept
+    return [signal::tone_amplitude $kept_times $kept $frequency]
+}
+
+# Each edge less the clock edge before it (or at it), the clock's edges lying at
+# first + k / rate. Returns the mean.
+proc modelfit::mean_delay {edges first rate} {
+    if {[llength $edges] == 0} {
+        error "no edges to time"
+    }
+    set period [expr {1.0 / $rate}]
+    set sum 0.0
+    foreach edge $edges {
+        set k [expr {floor(($edge - $first) / $period + 1e-9)}]
+        set sum [expr {$sum + $edge - ($first + $k * $period)}]
+    }
+    return [expr {$sum / [llength $edges]}]
+}
+
+# Each edge less the last of the earlier edges before it. Returns the mean.
+proc modelfit::mean_lag {edges earlier} {
+    set sum 0.0
+    set count 0
+    foreach edge $edges {
+        set before {}
+        foreach candidate $earlier {
+            if {$candidate < $edge} {
+                set before $candidate
+            }
+        }
+        if {$before eq {}} continue
+        set sum [expr {$sum + $edge - $before}]
+        incr count
+    }
+    if {$count == 0} {
+        error "no edge follows an earlier one"
+    }
+    return [expr {$sum / $count}]
+}
+
+# ONE POLE
+
+# Corner of a one-pole low-pass whose magnitude at frequency is ratio.
+proc modelfit::pole {ratio frequency} {
+    if {$ratio <= 0.0 || $ratio >= 1.0} {
+        error "a one-pole magnitude lies between 0 and 1, not [format %.6g $ratio]"
+    }
+    return [expr {$frequency / sqrt(1.0 / ($ratio * $ratio) - 1.0)}]
+}
+
+# TRANSFER
+
+# Least-squares fit of y = a1 x + a3 x^3 + a5 x^5 to the odd part of a transfer curve, over
+# 0 < x <= limit, in relative error. The curve is read at -x by interpolation, so the sweep must cover both signs.
+# Returns {a1 a3 a5}.
+proc modelfit::odd_fit {inputs outputs limit} {
+    set order [lsort -real -indices $inputs]
+    set sorted_x [lmap i $order {lindex $inputs $i}]
+    set sorted_y [lmap i $order {lindex $outputs $i}]
+    set rows {}
+    foreach x $sorted_x y $sorted_y {
+        if {$x <= 0.0 || $x > $limit} continue
+        if {-$x < [lindex $sorted_x 0]} continue
+        set odd [expr {($y - [signal::value_at $sorted_x $sorted_y [expr {-$x}]]) / 2.0}]
+        lappend rows [list [expr {$x / $limit}] $odd]
+    }
+    if {[llength $rows] < 6} {
+        error "[llength $rows] points of the transfer lie within 0 to $limit V, too few for the fit"
+    }
+    # The fit is of y / x in powers of x / limit, so that the small inputs, where the chain
+    # works, weigh as much as the compressed end, and the three columns are of one size.
+    set normal [lrepeat 3 [lrepeat 3 0.0]]
+    set right {0.0 0.0 0.0}
+    foreach row $rows {
+        lassign $row u odd
+        set y [expr {$odd / $u}]
+        set basis [list 1.0 [expr {$u ** 2}] [expr {$u ** 4}]]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 0} {$j < 3} {incr j} {
+                lset normal $i $j [expr {[lindex $normal $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+            lset right $i [expr {[lindex $right $i] + [lindex $basis $i] * $y}]
+        }
+    }
+    lassign [signal::solve $normal $right] b1 b3 b5
+    return [list [expr {$b1 / $limit}] [expr {$b3 / $limit ** 3}] [expr {$b5 / $limit ** 5}]]
+}
+
+# The model's VGA input stage: x + cubic x^3 + quintic x^5, with x held within +-limit.
+proc modelfit::compress {x cubic quintic limit} {
+    set x [expr {max(-$limit, min($limit, $x))}]
+    return [expr {$x * (1.0 + $x * $x * ($cubic + $x * $x * $quintic))}]
+}
+
+# A transfer curve of one code as the model takes it: the offset at zero input, and the
+# normalised odd-order terms fitted up to the input where the odd part falls compressed dB below
+# its small-signal line (or the end of the sweep). The limit is cut back to where the fitted
+# polynomial stops rising. Returns a dict of offset, slope, cubic, quintic, limit.
+proc modelfit::transfer {inputs outputs} {
+    variable compressed
+    set order [lsort -real -indices $inputs]
+    set sorted_x [lmap i $order {lindex $inputs $i}]
+    set sorted_y [lmap i $order {lindex $outputs $i}]
+    set low [lindex $sorted_x 0]
+    set high [lindex $sorted_x end]
+    if {$low >= 0.0 || $high <= 0.0} {
+        error "the sweep from $low to $high V does not cross zero"
+    }
+    set offset [signal::value_at $sorted_x $sorted_y 0.0]
+    set reach [expr {min(-$low, $high)}]
+
+    # small-signal slope from the central points
+    set small [expr {$reach / 100.0}]
+    set slope [expr {([signal::value_at $sorted_x $sorted_y $small] - [signal::value_at $sorted_x $sorted_y [expr {-$small}]]) / (2.0 * $small)}]
+    if {$slope <= 0.0} {
+        error "the transfer does not rise through zero (slope $slope)"
+    }
+
+    set floor [expr {10.0 ** (-$compressed / 20.0)}]
+    set limit $reach
+    foreach x $sorted_x y $sorted_y {
+        if {$x <= $small} continue
+        set odd [expr {($y - [signal::value_at $sorted_x $sorted_y [expr {-$x}]]) / 2.0}]
+        if {$odd < $floor * $slope * $x} {
+            set limit $x
+            break
+        }
+    }
+    lassign [odd_fit $sorted_x $sorted_y $limit] a1 a3 a5
+    set cubic [expr {$a3 / $a1}]
+    set quintic [expr {$a5 / $a1}]
+    set steps 1000
+    for {set k 1} {$k <= $steps} {incr k} {
+        set x [expr {$limit * $k / $steps}]
+        if {1.0 + 3.0 * $cubic * $x * $x + 5.0 * $quintic * $x ** 4 <= 0.0} {
+            set limit [expr {$limit * ($k - 1) / $steps}]
+            break
+        }
+    }
+    if {$limit <= 0.0} {
+        error "the fitted transfer falls from zero input on"
+    }
+    return [dict create offset $offset slope $slope cubic $cubic quintic $quintic limit $limit]
+}
+
+# Fundamental of the model's VGA input stage driven by a sine of the given amplitude,
+# over the amplitude: 1 for a linear stage.
+proc modelfit::fundamental_ratio {amplitude cubic quintic limit} {
+    variable pi
+    set points 512
+    set sum 0.0
+    for {set n 0} {$n < $points} {incr n} {
+        set phase [expr {2.0 * $pi * ($n + 0.5) / $points}]
+        set sum [expr {$sum + [compress [expr {$amplitude * sin($phase)}] $cubic $quintic $limit] * sin($phase)}]
+    }
+    return [expr {2.0 * $sum / $points / $amplitude}]
+}
+
+# Sine amplitude at the VGA input at which the model's fundamental first falls 1 dB.
+proc modelfit::compression_point {cubic quintic limit} {
+    set target [expr {10.0 ** (-1.0 / 20.0)}]
+    set low [expr {$limit * 1e-3}]
+    if {[fundamental_ratio $low $cubic $quintic $limit] <= $target} {
+        error "the stage is compressed by 1 dB already at [format %.3g $low] V"
+    }
+    set high $low
+    while {[fundamental_ratio $high $cubic $quintic $limit] > $target} {
+        set low $high
+        set high [expr {$high * 1.25}]
+        if {$high > 1e3 * $limit} {
+            error "the stage does not compress by 1 dB"
+        }
+    }
+    for {set k 0} {$k < 60} {incr k} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[fundamental_ratio $middle $cubic $quintic $limit] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+# The model's gain from rfp minus rfn to the VGA input, at the carrier.
+proc modelfit::front_gain {parameters carrier} {
+    set pole [dict get $parameters track_pole]
+    return [expr {[dict get $parameters buffer_gain] / hypot(1.0, $carrier / $pole) * [dict get $parameters hold_gain] * [dict get $parameters rank2_gain]}]
+}
+
+# FRONT END
+
+# Fits of the buffer, rank 1 and rank 2 from the front-end run. Columns of the data:
+# time, rfp, rfn, bp, bn, c1p, c1n, tp, tn, p1, p2b. The parameters are those of l1.par.
+# The buffer gain is taken in rank 1's hold, where the buffer drives no C1, and the track pole
+# from C1 while it tracks. The held level at the instant rank 2 copies it differs from the
+# tracked one by charge injection and by the carrier that reaches C1 through the open switch,
+# so that ratio is fitted on its own (hold_gain). Every gain is referred to rfp minus rfn over
+# the whole window, as the l1 gain is.
+proc modelfit::frontend {data_path parameter_path} {
+    variable settle
+    variable margin
+    variable grid_step
+    set run [signal::read_parameters $parameter_path {fclk fin tck tstart nwin}]
+    dict with run {}
+    lassign [signal::read_table $data_path 11] times rfp rfn bp bn c1p c1n tp tn p1 p2b
+    signal::check_times $times
+    set count [expr {int(round($nwin))}]
+    set tend [expr {$tstart + $count / $fclk}]
+    if {[lindex $times 0] > $tstart || [lindex $times end] < $tend} {
+        error "the record does not cover the window $tstart to $tend"
+    }
+    set ifreq [conversion::alias $fin $fclk]
+    set input [signal::difference $rfp $rfn]
+    set buffer [signal::difference $bp $bn]
+    set rank1 [signal::difference $c1p $c1n]
+    set rank2 [signal::difference $tp $tn]
+
+    # PHASES
+    set p1_level [midlevel $p1]
+    set p2b_level [midlevel $p2b]
+    set p1_rises [crossings $times $p1 $p1_level rise]
+    set p1_falls [crossings $times $p1 $p1_level fall]
+    set copies {}
+    foreach edge [crossings $times $p2b $p2b_level rise] {
+        if {$edge >= $tstart && $edge <= $tend} {
+            lappend copies $edge
+        }
+    }
+    set track [windows $p1_rises $p1_falls $tstart $tend $settle $margin]
+    set hold [windows $p1_falls $p1_rises $tstart $tend $settle $margin]
+    if {[llength $track] < 4 || [llength $hold] < 4 || [llength $copies] < 4} {
+        error "the window holds [llength $track] track windows, [llength $hold] hold windows and [llength $copies] rank-2 copies, too few"
+    }
+    set falls {}
+    foreach edge $p1_falls {
+        if {$edge >= $tstart && $edge <= $tend} {
+            lappend falls $edge
+        }
+    }
+    set p2b_falls {}
+    foreach edge [crossings $times $p2b $p2b_level fall] {
+        if {$edge >= $tstart && $edge <= $tend} {
+            lappend p2b_falls $edge
+        }
+    }
+
+    # BUFFER AND TRACK
+    # On a uniform grid, because the solver's steps crowd at the clock edges and would weigh
+    # those parts of the record more.
+    set points [expr {int(floor(($tend - $tstart) / $grid_step)) + 1}]
+    set grid {}
+    for {set k 0} {$k < $points} {incr k} {
+        lappend grid [expr {$tstart + $k * $grid_step}]
+    }
+    set input [signal::resample $times $input $tstart $grid_step $points]
+    set buffer [signal::resample $times $buffer $tstart $grid_step $points]
+    set tracking [signal::resample $times $rank1 $tstart $grid_step $points]
+    set input_amplitude [signal::tone_amplitude $grid $input $fin]
+    set buffer_gain [expr {[windowed_amplitude $grid $buffer $hold $fin] / [windowed_amplitude $grid $input $hold $fin]}]
+    set tracked [windowed_amplitude $grid $tracking $track $fin]
+    set response [expr {$tracked / [windowed_amplitude $grid $input $track $fin] / $buffer_gain}]
+    set track_pole [pole $response $fin]
+
+    # HELD LEVELS
+    set copied [lmap t $copies {signal::value_at $times $rank1 $t}]
+    set copy_amplitude [signal::tone_amplitude $copies $copied $ifreq]
+    lassign [conversion::reads $times $rank2 $tck $fclk $tstart $count] read_times reads
+    set fit [signal::fit_tones $read_times $reads [list $ifreq]]
+    set rank2_amplitude [lindex [dict get $fit amplitudes] 0]
+
+    # RANK-2 LEVEL
+    set sum 0.0
+    foreach p [signal::resample $times $tp $tstart $grid_step $points] n [signal::resample $times $tn $tstart $grid_step $points] {
+        set sum [expr {$sum + ($p + $n) / 2.0}]
+    }
+
+    return [dict create \
+        buffer_gain [expr {$tracked / $response / $input_amplitude}] \
+        unloaded_gain $buffer_gain \
+        track_pole $track_pole \
+        hold_gain [expr {$copy_amplitude / $tracked}] \
+        rank2_gain [expr {$rank2_amplitude / $copy_amplitude}] \
+        rank2_offset [dict get $fit dc] \
+        sample_delay [mean_delay $falls [expr {$tck + 0.5 / $fclk}] $fclk] \
+        transfer_delay [mean_lag $p2b_falls $p1_falls] \
+        rank2_level [expr {$sum / $points}] \
+        front_gain [expr {$rank2_amplitude / $input_amplitude}]]
+}
+
+# VGA
+
+# Fits of every code from the VGA deck's tables. vga_ac.dat: frequency, frequency again, and
+# the gain of codes 0 to 7, at 100 kHz first and at the IF last. vga_rising.dat and
+# vga_falling.dat, the two halves of the transfer: the swept source, the VGA input, and the
+# output of codes 0 to 7. The pole is the one-pole corner that gives the gain at the IF, so
+# that the model is exact there.
+proc modelfit::vga {ac_path rising_path falling_path ifreq} {
+    set ac [signal::read_table $ac_path 10]
+    set frequencies [lindex $ac 0]
+    if {abs([lindex $frequencies end] - $ifreq) > 1e-6 * $ifreq} {
+        error "$ac_path ends at [lindex $frequencies end] Hz, not at the IF $ifreq Hz"
+    }
+    if {[lindex $frequencies 0] > $ifreq / 20.0} {
+        error "$ac_path starts at [lindex $frequencies 0] Hz, too near the IF for a settled gain"
+    }
+    set rising [signal::read_table $rising_path 10]
+    set falling [signal::read_table $falling_path 10]
+    set dc [lmap up $rising down $falling {concat $up $down}]
+    set inputs [lindex $dc 1]
+    set fits {}
+    for {set code 0} {$code < 8} {incr code} {
+        set gains [lindex $ac [expr {$code + 2}]]
+        set settled [lindex $gains 0]
+        set at_if [lindex $gains end]
+        set shape [transfer $inputs [lindex $dc [expr {$code + 2}]]]
+        dict set fits $code [dict create \
+            gain $settled \
+            if_gain $at_if \
+            pole [pole [expr {$at_if / $settled}] $ifreq] \
+            cubic [dict get $shape cubic] \
+            quintic [dict get $shape quintic] \
+            limit [dict get $shape limit] \
+            offset [dict get $shape offset] \
+            slope [dict get $shape slope]]
+    }
+    return $fits
+}
+
+# PARAMETER FILE
+
+# The model's parameters from the front-end and VGA fits, as a dict in file order.
+proc modelfit::parameters {front vga} {
+    variable front_names
+    set parameters {}
+    foreach name $front_names {
+        dict set parameters $name [dict get $front $name]
+    }
+    foreach {name key} {vga_gain gain vga_pole pole vga_cubic cubic vga_quintic quintic vga_limit limit vga_offset offset} {
+        for {set code 0} {$code < 8} {incr code} {
+            dict set parameters ${name}_$code [dict get $vga $code $key]
+        }
+    }
+    return $parameters
+}
+
+proc modelfit::write_parameters {path parameters} {
+    set names [parameter_names]
+    if {[lsort [dict keys $parameters]] ne [lsort $names]} {
+        error "the parameters are not the model's set"
+    }
+    set channel [open $path w]
+    foreach name $names {
+        puts $channel [format "%s %.12e" $name [dict get $parameters $name]]
+    }
+    close $channel
+}
+
+# A parameter file as a dict. Every name of the model once, each with one number, and no other.
+proc modelfit::read_parameters {path} {
+    set names [parameter_names]
+    set words [signal::read_parameters $path $names]
+    set parameters {}
+    foreach {name value} $words {
+        if {$name ni $names} {
+            error "$path: $name is no parameter of the model"
+        }
+        if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$path: $name is not a number"
+        }
+        dict set parameters $name $value
+    }
+    return $parameters
+}
+
+# MODEL RUNS
+
+# Build the model in Icarus and in Verilator under folder. Returns a dict of simulator -> command.
+proc modelfit::build {folder} {
+    variable root
+    file mkdir $folder
+    set sources [list [file join $root model bloss.sv] [file join $root model bloss_tb.sv]]
+    set icarus [file join $folder bloss.vvp]
+    set verilator [file join $folder verilator]
+    foreach {simulator command} [list \
+        icarus [list iverilog -g2012 -o $icarus {*}$sources] \
+        verilator [list verilator --binary --sched-zero-delay -j 1 --top-module bloss_tb --Mdir $verilator -o bloss_tb {*}$sources]] {
+        set log [file join $folder $simulator.build.log]
+        if {[catch {exec -ignorestderr {*}$command > $log 2>@1} message]} {
+            error "$simulator build failed ($log): $message"
+        }
+    }
+    return [dict create icarus [list vvp -n $icarus] verilator [list [file join $verilator bloss_tb]]]
+}
+
+# One run of the model with plusargs from a dict. Fails on a non-zero exit or a fatal message.
+proc modelfit::simulate {command log arguments} {
+    set plusargs {}
+    dict for {name value} $arguments {
+        lappend plusargs +$name=$value
+    }
+    set status [catch {exec -ignorestderr {*}$command {*}$plusargs > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(FATAL|%Fatal|%Error|ERROR).*$} $text line]} {
+        error "model run ([file tail $log]): [string trim $line]"
+    }
+    if {$status} {
+        error "model run ([file tail $log]) failed: $message"
+    }
+}
+
+# A model run in the l1 form: the table l1.dat and l1.par of conversion::figures in folder.
+proc modelfit::waveform {command folder parameter_path code amplitude run} {
+    variable output_step
+    dict with run {}
+    file mkdir $folder
+    set tend [expr {$tstart + round($nwin) / $fclk}]
+    simulate $command [file join $folder model.log] [dict create \
+        parameters $parameter_path mode wave out [file join $folder l1.dat] code $code \
+        amplitude $amplitude frequency $fin fclk $fclk tck $tck start $tstart \
+        stop [expr {$tend + 0.2e-9}] step $output_step]
+    set channel [open [file join $folder l1.par] w]
+    foreach name {fclk fin tck tstart nwin} {
+        puts $channel [format "%s = %.12e" $name [set $name]]
+    }
+    close $channel
+    return [list [file join $folder l1.dat] [file join $folder l1.par]]
+}
+
+# Largest difference between two tables of numbers, over the largest magnitude in them.
+proc modelfit::table_difference {first second columns} {
+    set a [signal::read_table $first $columns]
+    set b [signal::read_table $second $columns]
+    if {[llength [lindex $a 0]] != [llength [lindex $b 0]]} {
+        error "$first and $second differ in length"
+    }
+    set scale 0.0
+    set worst 0.0
+    foreach column_a [lrange $a 1 end] column_b [lrange $b 1 end] {
+        foreach x $column_a y $column_b {
+            set scale [expr {max($scale, abs($x), abs($y))}]
+            set worst [expr {max($worst, abs($x - $y))}]
+        }
+    }
+    foreach x [lindex $a 0] y [lindex $b 0] {
+        if {abs($x - $y) > 1e-15 + 1e-12 * abs($x)} {
+            error "$first and $second differ in time at $x"
+        }
+    }
+    return [expr {$scale > 0.0 ? $worst / $scale : $worst}]
+}
+
+# Both simulators must write the same table.
+proc modelfit::check_agreement {first second columns} {
+    variable agreement
+    set difference [table_difference $first $second $columns]
+    if {$difference > $agreement} {
+        error "Icarus and Verilator differ by [format %.3g $difference] of full scale ($first, $second)"
+    }
+    return $difference
+}
+
+# CORNER FIT
+
+# The l1 deck at the top code: the transistor chain that the model is compared with.
+proc modelfit::chain {folder header netlist} {
+    variable root
+    set body "[decks::body [file join $root benches l1.sp]]\n.param code=7 offset_mv=0"
+    decks::simulate $folder l1 "Bloss L1 conversion, the chain that the model is compared with" $header $netlist $body
+    return [conversion::figures [file join $folder l1.dat] [file join $folder l1.par]]
+}
+
+proc modelfit::vga_body {level ifreq} {
+    variable root
+    return "[decks::body [file join $root benches model vga.sp]]\n.param vin_cm=[format %.6f $level] fif=[format %.10e $ifreq]"
+}
+
+# Run the front end at the top code and the VGA at every code at the corner, under folder, and
+# fit the model. Returns a dict of front, vga, parameters (written to parameter_path) and run
+# (the front end's run parameters, those of l1.par).
+proc modelfit::fit_corner {folder header netlist parameter_path} {
+    variable root
+    set front_folder [file join $folder frontend]
+    decks::simulate $front_folder frontend "Bloss front end for the model" $header $netlist [decks::body [file join $root benches model frontend.sp]]
+    set run [signal::read_parameters [file join $front_folder frontend.par] {fclk fin tck tstart nwin}]
+    set front [frontend [file join $front_folder frontend.dat] [file join $front_folder frontend.par]]
+
+    set ifreq [conversion::alias [dict get $run fin] [dict get $run fclk]]
+    set vga_folder [file join $folder vga]
+    decks::simulate $vga_folder vga "Bloss VGA at every code for the model" $header $netlist [vga_body [dict get $front rank2_level] $ifreq]
+    set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_rising.dat] [file join $vga_folder vga_falling.dat] $ifreq]
+
+    set parameters [parameters $front $vga]
+    write_parameters $parameter_path $parameters
+    return [dict create front $front vga $vga parameters $parameters run $run]
+}
+
+package provide modelfit 1.0

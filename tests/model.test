@@ -1,0 +1,324 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib modelfit.tcl]
+source [file join $here .. benches model.tcl]
+source [file join $here .. benches model_sfdr.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc write_rows {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel $row
+    }
+    close $channel
+}
+
+set scratch [makeDirectory model_scratch]
+set pi [expr {acos(-1.0)}]
+
+# ONE POLE
+
+test pole-1 {the corner of a one-pole from its magnitude} -body {
+    set ratio [expr {1.0 / hypot(1.0, 1575.42e6 / 4.5e9)}]
+    near [modelfit::pole $ratio 1575.42e6] 4.5e9 1.0
+} -result 1
+
+test pole-2 {a magnitude of 1 or more is no one-pole} -body {
+    modelfit::pole 1.02 1575.42e6
+} -returnCodes error -match glob -result {*between 0 and 1*}
+
+test pole-3 {a magnitude of 0 or less is no one-pole} -body {
+    modelfit::pole 0.0 1575.42e6
+} -returnCodes error -match glob -result {*between 0 and 1*}
+
+# EDGES AND WINDOWS
+
+test crossings-1 {a rise and a fall are told apart and placed by interpolation} -body {
+    set times {0 1 2 3 4 5}
+    set values {0 0 1.2 1.2 0 0}
+    list [modelfit::crossings $times $values 0.6 rise] [modelfit::crossings $times $values 0.6 fall]
+} -result {1.5 3.5}
+
+test windows-1 {track and hold windows are the two sides of the same edges} -body {
+    set openings {1.0 11.0 21.0}
+    set closings {5.0 15.0 25.0}
+    list [modelfit::windows $openings $closings 0.0 30.0 0.5 0.1] [modelfit::windows $closings $openings 0.0 30.0 0.5 0.1]
+} -result {{{1.5 4.9} {11.5 14.9} {21.5 24.9}} {{5.5 10.9} {15.5 20.9}}}
+
+test windows-2 {a window that leaves the record is dropped} -body {
+    modelfit::windows {1.0 11.0 21.0} {5.0 15.0 25.0} 2.0 20.0 0.5 0.1
+} -result {{11.5 14.9}}
+
+test delay-1 {edges timed from the clock edge before each} -body {
+    set edges [lmap k {0 1 2 3} {expr {1e-9 + (0.5 + $k) / 60e6 + 0.28e-9}}]
+    near [modelfit::mean_delay $edges [expr {1e-9 + 0.5 / 60e6}] 60e6] 0.28e-9 1e-15
+} -result 1
+
+test lag-1 {each edge from the last earlier edge, not the next one} -body {
+    near [modelfit::mean_lag {1.7 11.7 21.7} {1.0 11.0 21.0 31.0}] 0.7 1e-12
+} -result 1
+
+# TRANSFER AND COMPRESSION
+
+proc cubic_sweep {gain cubic offset even reversed} {
+    set inputs {}
+    set outputs {}
+    for {set k -600} {$k <= 600} {incr k} {
+        set x [expr {$k * 1e-3}]
+        lappend inputs $x
+        lappend outputs [expr {$gain * ($x + $cubic * $x ** 3) + $offset + $even * $x * $x}]
+    }
+    if {$reversed} {
+        return [list [lreverse $inputs] [lreverse $outputs]]
+    }
+    return [list $inputs $outputs]
+}
+
+test transfer-1 {a cubic with an offset and an even term gives back its cubic term and offset} -body {
+    lassign [cubic_sweep 30.0 -2.0 0.004 0.5 0] inputs outputs
+    set fit [modelfit::transfer $inputs $outputs]
+    list [near [dict get $fit cubic] -2.0 1e-6] [near [dict get $fit quintic] 0.0 1e-5] \
+        [near [dict get $fit offset] 0.004 1e-12] [near [dict get $fit slope] 30.0 0.01]
+} -result {1 1 1 1}
+
+test transfer-2 {a sweep written from the top down gives the same fit} -body {
+    lassign [cubic_sweep 30.0 -2.0 0.004 0.5 1] inputs outputs
+    set fit [modelfit::transfer $inputs $outputs]
+    list [near [dict get $fit cubic] -2.0 1e-6] [near [dict get $fit offset] 0.004 1e-12]
+} -result {1 1}
+
+test transfer-3 {the fit stops where the curve is 1.5 dB compressed} -body {
+    # 1 - 2 x^2 = 10^(-1.5/20) at x = 0.2816 V
+    lassign [cubic_sweep 30.0 -2.0 0.0 0.0 0] inputs outputs
+    near [dict get [modelfit::transfer $inputs $outputs] limit] 0.2816 0.0015
+} -result 1
+
+test transfer-4 {a sweep that does not cross zero fails} -body {
+    modelfit::transfer {0.1 0.2 0.3} {1 2 3}
+} -returnCodes error -match glob -result {*does not cross zero*}
+
+test transfer-5 {a falling transfer fails} -body {
+    lassign [cubic_sweep -30.0 0.0 0.0 0.0 0] inputs outputs
+    modelfit::transfer $inputs $outputs
+} -returnCodes error -match glob -result {*does not rise*}
+
+test compression-1 {the 1 dB point of a pure cubic} -body {
+    # A^2 = 4/3 (1 - 10^(-1/20)) / 100
+    near [modelfit::compression_point -100.0 0.0 0.05] 0.038078 2e-5
+} -result 1
+
+test compression-2 {a stage that only clips compresses where the fundamental of the clipped sine falls 1 dB} -body {
+    set point [modelfit::compression_point 0.0 0.0 0.1]
+    list [near [modelfit::fundamental_ratio $point 0.0 0.0 0.1] [expr {10 ** (-1 / 20.0)}] 1e-9] [expr {$point > 0.1 && $point < 0.2}]
+} -result {1 1}
+
+# FRONT END
+
+# A chain run as the fit reads it: the buffer at gain 0.8 with a one-pole track of 5 GHz into
+# C1, which holds 1.05 times the tracked level and then creeps up by 1 % a nanosecond, rank 2
+# copying C1 with gain 0.9 while p2b is low, p1 high from 1 ns after each clock rise to 0.28 ns
+# after each fall, and p2b low from 0.69 ns to 8.35 ns after each p1 fall.
+proc synthetic_chain {path} {
+    global pi
+    set fclk 60e6
+    set fin 1575.42e6
+    set period [expr {1.0 / $fclk}]
+    set tck 1e-9
+    set amplitude 0.01
+    set ratio [expr {$fin / 5e9}]
+    set magnitude [expr {1.0 / hypot(1.0, $ratio)}]
+    set lag [expr {atan($ratio)}]
+    set rows {}
+    set held 0.0
+    set copied 0.0
+    set held_at 0.0
+    for {set n 0} {$n <= 18500} {incr n} {
+        set t [expr {$n * 20e-12}]
+        set k [expr {floor(($t - $tck) / $period)}]
+        set phase [expr {$t - $tck - $k * $period}]
+        set rise 1e-9
+        set fall [expr {$period / 2.0 + 0.28e-9}]
+        set tracking [expr {$phase >= $rise && $phase < $fall}]
+        set since_fall [expr {$phase >= $fall ? $phase - $fall : $phase + $period - $fall}]
+        set copying [expr {$since_fall >= 0.69e-9 && $since_fall < 8.35e-9}]
+        set input [expr {$amplitude * sin(2.0 * $pi * $fin * $t)}]
+        set buffer [expr {0.8 * $input}]
+        set steady [expr {0.8 * $magnitude * $amplitude * sin(2.0 * $pi * $fin * $t - $lag)}]
+        if {$tracking} {
+            set rank1 $steady
+            set held [expr {1.05 * $steady}]
+            set held_at $t
+        } else {
+            set rank1 [expr {$held * (1.0 + 1e7 * ($t - $held_at))}]
+        }
+        if {$copying} {
+            set copied [expr {0.9 * $rank1}]
+        }
+        set p1 [expr {$tracking ? 1.2 : 0.0}]
+        set p2b [expr {$copying ? 0.0 : 1.2}]
+        lappend rows [format "%.12e %.12e %.12e %.12e %.12e %.12e %.12e %.12e %.12e %.12e %.12e" $t \
+            [expr {$input / 2}] [expr {-$input / 2}] [expr {$buffer / 2}] [expr {-$buffer / 2}] \
+            [expr {$rank1 / 2 + 0.3}] [expr {-$rank1 / 2 + 0.3}] [expr {$copied / 2 + 0.8}] [expr {-$copied / 2 + 0.8}] $p1 $p2b]
+    }
+    write_rows $path $rows
+}
+
+test frontend-1 {buffer gain, track pole, hold gain read at the rank-2 copy, and rank-2 gain} -setup {
+    set data [file join $scratch frontend.dat]
+    set parameters [file join $scratch frontend.par]
+    synthetic_chain $data
+    write_rows $parameters {{fclk = 6e7} {fin = 1.57542e9} {tck = 1e-9} {tstart = 1.01e-7} {nwin = 16}}
+} -body {
+    set front [modelfit::frontend $data $parameters]
+    # The copy is read as p2b rises, 8.35 ns after p1 falls, where C1 has crept up by 8.35 %.
+    list [near [dict get $front unloaded_gain] 0.8 1e-3] [near [dict get $front buffer_gain] 0.8 2e-3] \
+        [near [dict get $front track_pole] 5e9 0.1e9] [near [dict get $front hold_gain] [expr {1.05 * 1.0835}] 0.01] \
+        [near [dict get $front rank2_gain] 0.9 0.005] [near [dict get $front rank2_level] 0.8 1e-9] \
+        [near [dict get $front sample_delay] 0.28e-9 0.02e-9] [near [dict get $front transfer_delay] 0.69e-9 0.02e-9]
+} -result {1 1 1 1 1 1 1 1}
+
+# PARAMETER FILE
+
+test parameters-1 {what is written is read back} -body {
+    set path [file join $scratch written.par]
+    set parameters [modelfit::read_parameters [file join $here cases model_closed_form.par]]
+    dict set parameters track_pole 4.567e9
+    modelfit::write_parameters $path $parameters
+    set back [modelfit::read_parameters $path]
+    list [dict size $back] [near [dict get $back track_pole] 4.567e9 1.0] [near [dict get $back vga_gain_7] 30.0 1e-9]
+} -result {55 1 1}
+
+test parameters-2 {a missing file fails} -body {
+    modelfit::read_parameters [file join $scratch none.par]
+} -returnCodes error -match glob -result {no parameter file*}
+
+test parameters-3 {a file without one of the names fails} -body {
+    modelfit::read_parameters [file join $here cases model_missing.par]
+} -returnCodes error -match glob -result {*names no vga_pole_3}
+
+test parameters-4 {a garbled value fails} -body {
+    modelfit::read_parameters [file join $here cases model_garbled.par]
+} -returnCodes error -match glob -result {*vga_limit_5 is not a number}
+
+test parameters-5 {a name given twice fails} -body {
+    modelfit::read_parameters [file join $here cases model_twice.par]
+} -returnCodes error -match glob -result {*names vga_pole_2 twice}
+
+test parameters-6 {a set short of a name is not written} -body {
+    set parameters [modelfit::read_parameters [file join $here cases model_closed_form.par]]
+    modelfit::write_parameters [file join $scratch short.par] [dict remove $parameters hold_gain]
+} -returnCodes error -match glob -result {*not the model's set}
+
+# SIMULATOR AGREEMENT
+
+test agreement-1 {tables that differ beyond rounding fail, in both orders} -body {
+    set first [file join $scratch first.dat]
+    set second [file join $scratch second.dat]
+    write_rows $first {{0 0.5 -0.5} {1 0.25 -0.25}}
+    write_rows $second {{0 0.5 -0.5} {1 0.2500001 -0.2500001}}
+    list [catch {modelfit::check_agreement $first $second 3}] [catch {modelfit::check_agreement $second $first 3}] \
+        [modelfit::check_agreement $first $first 3]
+} -result {1 1 0.0}
+
+# THE MODEL IN ICARUS
+
+set icarus [file join $scratch bloss.vvp]
+exec iverilog -g2012 -o $icarus [file join $here .. model bloss.sv] [file join $here .. model bloss_tb.sv]
+
+proc closed_form_gain {parameters code} {
+    global pi
+    set fin 1575.42e6
+    set fclk 60e6
+    set ifreq [conversion::alias $fin $fclk]
+    set x [expr {$pi * $ifreq / $fclk}]
+    set front [modelfit::front_gain $parameters $fin]
+    set vga [expr {[dict get $parameters vga_gain_$code] / hypot(1.0, $ifreq / [dict get $parameters vga_pole_$code])}]
+    return [signal::db [expr {$front * $vga * sin($x) / $x}] 1.0]
+}
+
+test icarus-1 {the model's IF gain is the product of its gains, the hold's sinc and the VGA pole} -body {
+    set path [file join $here cases model_closed_form.par]
+    set parameters [modelfit::read_parameters $path]
+    set run {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+    set figures {}
+    foreach code {7 1} {
+        lassign [modelfit::waveform [list vvp -n $icarus] [file join $scratch code_$code] $path $code 10e-3 $run] data parameter_file
+        set measured [conversion::figures $data $parameter_file]
+        lappend figures [near [dict get $measured gain_db] [closed_form_gain $parameters $code] 0.01] \
+            [near [dict get $measured output_offset_mv] 5.0 0.01]
+    }
+    set figures
+} -result {1 1 1 1}
+
+test icarus-2 {a parameter file short of a name stops the model} -body {
+    modelfit::waveform [list vvp -n $icarus] [file join $scratch missing] [file join $here cases model_missing.par] 7 10e-3 \
+        {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+} -returnCodes error -match glob -result {*names no vga_pole_3*}
+
+test icarus-3 {a garbled parameter file stops the model} -body {
+    modelfit::waveform [list vvp -n $icarus] [file join $scratch garbled] [file join $here cases model_garbled.par] 7 10e-3 \
+        {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+} -returnCodes error -match glob -result {*garbled line at vga_limit_5*}
+
+test icarus-4 {a parameter file with a name twice stops the model} -body {
+    modelfit::waveform [list vvp -n $icarus] [file join $scratch twice] [file join $here cases model_twice.par] 7 10e-3 \
+        {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+} -returnCodes error -match glob -result {*vga_pole_2 is given twice*}
+
+# Reads at the top code with and without jitter. The VGA output at each read is the last
+# sample's level within 1 %, so the difference of the two runs is the slope of the held carrier
+# times each draw: rms = gain * front * amplitude * 2 pi fin * sigma / sqrt(2).
+proc jitter_reads {name sigma seed} {
+    global icarus here scratch
+    set data [file join $scratch $name.dat]
+    modelfit::simulate [list vvp -n $icarus] [file join $scratch $name.log] [dict create \
+        parameters [file join $here cases model_closed_form.par] mode reads out $data code 7 \
+        amplitude 0.1 frequency 1575.42e6 fclk 60e6 tck 1e-9 start 1.01e-7 count 1024 \
+        read_early 0.3e-9 jitter $sigma seed $seed]
+    return [lindex [signal::read_table $data 3] 1]
+}
+
+test jitter-1 {the clock jitter's rms is the sigma given, and a seed repeats its draws} -body {
+    global pi
+    set clean [jitter_reads clean 0 1]
+    set first [jitter_reads first 2e-12 1]
+    set again [jitter_reads again 2e-12 1]
+    set other [jitter_reads other 2e-12 2]
+    set sum 0.0
+    foreach a $first b $clean {
+        set sum [expr {$sum + (2.0 * ($a - $b)) ** 2}]
+    }
+    set rms [expr {sqrt($sum / [llength $clean])}]
+    set parameters [modelfit::read_parameters [file join $here cases model_closed_form.par]]
+    set expected [expr {30.0 * [modelfit::front_gain $parameters 1575.42e6] * 0.1 * 2.0 * $pi * 1575.42e6 * 2e-12 / sqrt(2.0)}]
+    list [near [expr {$rms / $expected}] 1.0 0.1] [expr {$first eq $again}] [expr {$first ne $other}]
+} -result {1 1 1}
+
+# BENCHES
+
+test main-1 {without signoff's environment the benches fail} -body {
+    set saved [array get env SIGNOFF_*]
+    foreach name [array names env SIGNOFF_*] { unset env($name) }
+    set codes [list [catch model::main message] [catch model_sfdr::main other]]
+    array set env $saved
+    list {*}$codes $message
+} -match glob -result {1 1 {SIGNOFF_HEADER is not set*}}
+
+test body-1 {an insert goes before its line, includes become absolute, and a missing line fails} -body {
+    set body [decks::body [file join $here .. benches l1.sp] {.control {.param nwin=8}}]
+    set lines [split $body \n]
+    set insert [lsearch -exact $lines {.param nwin=8}]
+    set control [lsearch -exact $lines {.control}]
+    set front [decks::body [file join $here .. benches model frontend.sp]]
+    set include [lindex [split $front \n] [lsearch -glob [split $front \n] {.include *}]]
+    list [expr {$insert >= 0 && $insert + 1 == $control}] [file exists [lindex $include 1]] \
+        [catch {decks::body [file join $here .. benches l1.sp] {nosuchline {* text}}} message] $message
+} -match glob -result {1 1 1 {*has no line 'nosuchline'*}}
+
+removeDirectory model_scratch
+cleanupTests

@@ -60,8 +60,10 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 | Magic | the track-and-hold's layout script, its GDS and its extraction |
 | KLayout, and its Python module under `$PYTHON_EXE` | the rppd's EXTBlock layer in the GDS, the layout picture, and (through signoff) DRC |
 | netgen | LVS, through signoff |
-| Tcl 8.6 with tcllib and tcltest | the measurement scripts, the finger merge and their tests |
+| Tcl 8.6 with tcllib and tcltest | the measurement scripts, the error budget, the finger merge and their tests |
+| Icarus Verilog 13 and Verilator 5 | the real-number model, built and run by the model benches (Verilator through g++) |
 | GNU make | the targets below |
+| gnuplot | the datasheet's plots (`make plots`), not run by CI |
 
 ## Use
 
@@ -89,8 +91,10 @@ Runs too long for CI are make targets whose records are kept in `doc/runs/`: `ma
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file: `bloss` (top), `bloss_bias`, `bloss_buf`, `bloss_th`, `bloss_clk`, `bloss_vga` |
-| `benches/` | ngspice decks, their Tcl post scripts, the mismatch command, and `design/` for runs outside CI |
+| `benches/` | ngspice decks, their Tcl post scripts, the mismatch and model commands, and `design/` for runs outside CI |
+| `model/` | the real-number SystemVerilog model of the chain and its testbench |
+| `budget/` | the error budget in Tcl, its parameter file and its notes |
 | `layout/` | the Magic Tcl script of the track-and-hold, the GDS fix, the finger merge and the picture generator |
 | `signoff/` | the copies of the locked limits, the two configurations, and the pending list |
 | `tests/` | tcltest suites, `cases/`, and `faults/` with the planted faults |
-| `doc/` | the design review, design notes, and the records of runs outside CI |
+| `doc/` | the datasheet and its plots, the design review, design notes, and the records of runs outside CI |

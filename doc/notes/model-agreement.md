@@ -1,0 +1,59 @@
+# Model: fit at each corner and agreement with the transistors
+
+The real-number model in `model/bloss.sv` reads its parameters from one file, `model.par`, which the model benches write in their run folder at each corner. Two block runs feed it:
+- the front end (`benches/model/frontend.sp`): bias, buffer, track-and-hold and phase generator with the chain's wire estimates and the l1 stimulus at the top code, rank 2 loaded by 0.2 pF a side for the VGA's input pair and by the VGA's bias diode,
+- the VGA alone at all eight codes in one deck (`benches/model/vga.sp`), each copy with its own bias, driven through 1 kOhm and 1 pF at the rank-2 level of the front-end run. One AC run gives the settled gain and the gain at the IF, and two DC sweeps out from zero give the transfer curves.
+
+The model bench then runs the transistor chain (the l1 deck at code 7) on its own, as the reference for the agreement figure. The first cut fitted the front end from that chain run itself, which made the model's path to the VGA input exact by construction, so the agreement tested only the VGA fit and the hold. The front end now has its own run, and the agreement covers the whole model.
+
+| Parameter | Fitted from | tt |
+|---|---|---|
+| buffer_gain | buffer output over rfp minus rfn in rank 1's hold, times the tank's lift of the input in track | 0.842 |
+| track_pole | C1 tracking, over the input in track and the buffer gain, as a one-pole magnitude | 4.92 GHz |
+| hold_gain | C1 read as p2b rises (the rank-2 copy) over the tracked C1 amplitude | 1.045 |
+| rank2_gain | rank-2 reads over the C1 copy reads | 0.952 |
+| rank2_offset | mean of the rank-2 reads | 0.29 mV |
+| sample_delay, transfer_delay | p1 falling after the clock falls, p2b falling after p1 falls | 0.28 ns, 0.69 ns |
+| vga_gain, vga_pole | settled gain at 100 kHz, and the one-pole corner that gives the gain at 15.42 MHz | 31.9, 61.4 MHz at code 7 |
+| vga_cubic, vga_quintic, vga_limit | odd part of the transfer, fitted up to 1.5 dB of compression (note 'Model: range of the VGA transfer fit') | |
+| vga_offset | transfer at zero input | |
+
+Every gain is referred to rfp minus rfn over the whole window of the front-end run, as the l1 gain is, and every tone is fitted on a uniform 10 ps grid. The tt column is from the first cut's fit on the chain run.
+
+## What failed
+
+The plan took the buffer gain from bp minus bn over rfp minus rfn in rank 1's track windows, and the track pole from the rank-1 held samples over that gain. At tt the held samples came out 5 % above the buffer's tracked output, a one-pole magnitude of 1.05, which no pole can give. Two effects add up:
+- C1 is not still in hold. The carrier reaches it through the open switch and the bootstrap at 7 % of the buffer's amplitude, and rank 2 copies C1 at the end of p2. At tt the C1 level at the copy is 4.5 % above the tracked amplitude, and it moves by about 1 % when the read moves by 0.2 ns.
+- The tank's amplitude at rfp minus rfn is 2.5 % higher in track than in hold (9.96 and 9.72 mV at tt), because the buffer's input load changes with the switch.
+
+The first tone fits also ran on the solver's own time points, which crowd at the clock edges. They put the input at 9.835 mV, where l1's fit on its linearized record gives 9.807 mV.
+
+## Fix
+
+The buffer gain is now taken in hold, where the buffer drives no C1, and the track pole from the tracked C1 over it, so the pole is that of the buffer's output resistance, the switch and C1, as the design notes define it. The held level at the copy has its own ratio, hold_gain. Rank 2's gain is taken from the copy reads. The product of the four is the rank-2 read amplitude over the input amplitude of the front-end run.
+
+## Results
+
+| Corner | Model, top code | Transistors (chain) | Error | Model offset | Chain offset |
+|---|---|---|---|---|---|
+| tt | 26.892 dB | 26.828 dB | 0.064 dB | 9.12 mV | 9.28 mV |
+| ss_cold | 25.695 dB | 25.598 dB | 0.097 dB | 7.64 mV | 7.73 mV |
+| ss_hot | 26.184 dB | 26.117 dB | 0.067 dB | 7.84 mV | 7.95 mV |
+| ff_cold | 26.997 dB | 26.963 dB | 0.034 dB | 10.09 mV | 10.31 mV |
+| ff_hot | 27.499 dB | 27.473 dB | 0.027 dB | 10.69 mV | 10.92 mV |
+
+| Corner | buffer_gain | track_pole | hold_gain | rank2_gain | VGA pole, code 7 |
+|---|---|---|---|---|---|
+| tt | -1.50 dB | 4.92 GHz | +0.38 dB | -0.42 dB | 61.4 MHz |
+| ss_cold | -1.47 dB | 2.24 GHz | +1.40 dB | -0.46 dB | 54.7 MHz |
+| ss_hot | -1.65 dB | 3.51 GHz | +0.53 dB | -0.51 dB | 54.9 MHz |
+| ff_cold | -1.38 dB | 6.00 GHz | +0.31 dB | -0.42 dB | 69.0 MHz |
+| ff_hot | -1.54 dB | 6.84 GHz | +0.27 dB | -0.43 dB | 68.1 MHz |
+
+At ss_cold the split is the least physical: the track pole falls to 2.24 GHz and the held level stands 1.4 dB above the tracked one. The product is still exact, and the error there is the largest, 0.10 dB.
+
+The model's 1 dB compression point comes from its own VGA stage, referred to rfp minus rfn. At code 0 the VGA at ss_hot and ff_hot does not compress by 1.5 dB within the 0.6 V sweep, so the model holds the input at the end of the sweep, and the printed point (787 and 831 mV) is a lower bound of what the VGA alone would give. The model leaves out the compression of the buffer and the track-and-hold.
+
+## Runs
+
+Every figure above comes from `signoff sim` of the model bench at each corner, one corner at a time, with the model benches added to a copy of `signoff/bloss.toml` (track-and-hold extracted), on the tree of commit 847c3fb with the model files added and not yet committed.

@@ -100,7 +100,7 @@ RUN := build/signoff/bloss/spec
 plots:
 	tclsh benches/design/plotdata.tcl sfdr $(RUN)/sfdr/tt build/plots/sfdr_spectrum.dat
 	tclsh benches/design/plotdata.tcl sfdr $(RUN)/model_sfdr/tt build/plots/model_spectrum.dat
-	tclsh benches/design/plotdata.tcl noise $(RUN)/noise/tt build/plots/noise_aliases.dat
+	tclsh benches/design/plotdata.tcl noise $(RUN)/noise/tt_temp_105 build/plots/noise_aliases.dat
 	gnuplot doc/plots/datasheet.gp
 
 # Noise data and power split behind the error budget, tt, extracted track-and-hold, not run by CI

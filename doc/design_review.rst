@@ -69,7 +69,9 @@ First review
      - Noise taken at every corner at 105 C, the follower term included, the alias sum run
        to at least eight times the track pole with the tail in closed form.
      - noise at every corner; ``tests/noise.test`` checks the alias sum against the one-pole
-       closed form and refuses a sweep under eight poles.
+       closed form and refuses a sweep under eight poles; the error budget
+       (``budget/budget.tcl``) sums each stage with its aliases and ``tests/budget.test``
+       checks its alias sum against the same closed form.
    * - 8
      - A ground-referenced source or a grounded tank inductor pulls the inner input bias
        down and turns the followers off.

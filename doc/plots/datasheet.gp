@@ -21,11 +21,11 @@ set ylabel "Power below the IF tone (dB)"
 set xrange [0:30]
 set xtics auto
 set yrange [-100:5]
-plot "build/plots/sfdr_spectrum.dat" using 1:2 with impulses lw 2 title "128 reads, code 0, 100 mV"
+plot "build/plots/sfdr_spectrum.dat" using 1:(-100):(0):($2 + 100) with vectors nohead lw 2 title "128 reads, code 0, 100 mV"
 
 # MODEL SPECTRUM
 set output "doc/plots/model_spectrum.png"
-plot "build/plots/model_spectrum.dat" using 1:2 with impulses title "model, 4096 reads, code 0, 100 mV, 2 ps rms jitter"
+plot "build/plots/model_spectrum.dat" using 1:2 with lines title "model, 4096 reads, code 0, 100 mV, 2 ps rms jitter"
 
 # FOLDED NOISE
 set output "doc/plots/noise_aliases.png"

@@ -17,32 +17,42 @@ Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 
 
 ## Results
 
-The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of `signoff run signoff/bloss.toml` and `signoff run signoff/bloss_th.toml` in the check on a clean clone of commit 133d231 (`.ci/run` with an empty HOME, 8 cores). Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. Per-corner tables are in `doc/results.md`, and the budgets behind them in `doc/design.md`.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the release run, `signoff run --release` of `signoff/bloss.toml` and `signoff/bloss_th.toml` on commit 671ea3d (8 cores). Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. Per-corner tables are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.420 MHz | ss_cold | met |
-| Conversion gain, top code | at least 24 dB | 25.6 dB | ss_cold | met |
-| Conversion gain, lowest code | at most 6 dB | 3.4 dB | ff_cold | met |
-| Top-code spread from typical (26.8 dB) | within 2 dB | 1.2 dB | ss_cold | met |
-| Top-code gain, mismatch less typical | within 2 dB | +0.23 dB | tt, 16 samples | met |
-| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 53.0 dB | ss_cold | met |
-| Input noise at 105 C, folded .noise estimate | at most 70 nV/rtHz | 54.4 nV/rtHz | ff | met |
-| Input noise, stretch | at most 50 nV/rtHz | 54.4 nV/rtHz | ff | missed (stretch) |
-| Power | at most 15 mW at tt | 11.3 mW | tt | met |
-| CMFB phase margin | at least 45 deg | 68 deg | ff_cold | met |
-| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA | ss_cold | met |
-| Top-code gain with the 3-sigma offset at the VGA input | at least 24 dB | 25.5 dB at 11 mV | ss_cold | met (own row, now at 14 mV) |
-| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.777 and 0.826 V | ff_cold, ss_cold | met (own row) |
-| Largest gate-source or gate-drain voltage, bootstrap and rank-1 switch | at most 1.65 V | 1.351 V | ff_cold | met (own rows) |
-| Track-and-hold alone, SFDR of the rank-2 output | at least 40 dB | 56.6 dB | ss_hot | met (its own configuration) |
-| Track-and-hold layout, DRC and LVS | no error, a match | none, 49 devices and 11 ports | | met |
-| Phase order of the phase generator | 0 periods | | | pending, no bench yet |
-| Model agreement | within 0.5 dB | | | pending, no model yet |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.421 MHz | ff_hot | transistors | met |
+| Conversion gain, top code | at least 24 dB | 25.6 dB | ss_cold | transistors | met |
+| Conversion gain, lowest code | at most 6 dB | 3.4 dB | ff_cold | transistors | met |
+| Top-code spread from typical (26.8 dB) | within 2 dB | 1.2 dB | ss_cold | transistors | met |
+| Top-code gain, mismatch less typical | within 2 dB | +0.23 dB | tt, 16 samples | transistors | met |
+| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 53.0 dB | ss_cold | transistors | met |
+| Input noise at 105 C | at most 70 nV/rtHz | 54.4 nV/rtHz | ff | estimate | met |
+| Input noise, stretch | at most 50 nV/rtHz | 54.4 nV/rtHz | ff | estimate | missed (stretch) |
+| Power | at most 15 mW at tt | 11.3 mW | tt | transistors | met |
+| CMFB phase margin | at least 45 deg | 68 deg | ff_cold | transistors | met |
+| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA | ss_cold | transistors | met |
+| Phase order, periods of 16 with the ranks on together or a phase missing | 0 | 0 | every corner | transistors | met |
+| Model's top-code gain less the transistors' | within 0.5 dB | 0.09 dB | ss_cold | model | met |
+| Model SFDR, 4096 samples, 2 ps rms jitter | at least 50 dB | 47.1 dB | ss_cold | model | missed (stretch) |
+| Model's top-code gain | at least 24 dB | 25.7 dB | ss_cold | model | met (own row) |
+| Top-code gain with the 3-sigma offset (14 mV) at the VGA input | at least 24 dB | 24.9 dB | ss_hot | transistors | met (own row) |
+| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.777 and 0.826 V | ff_cold, ss_cold | transistors | met (own row) |
+| Rank-2 level at the crossings of supply and temperature | 0.7 to 0.9 V | 0.733 and 0.874 V | ff_hot at 1.08 V, ss_cold at 1.32 V | transistors | met (own rows) |
+| Largest gate-source or gate-drain voltage, bootstrap and rank-1 switch | at most 1.65 V | 1.351 V | ff_cold | transistors | met (own rows) |
+| Phase gaps at half the supply, both edges | at least 0.3 ns | 0.48 ns | ff_cold | transistors | met (own rows) |
+| Track-and-hold alone, SFDR of the rank-2 output | at least 40 dB | 56.6 dB | ss_hot | transistors | met (its own configuration) |
+| Track-and-hold layout, DRC and LVS | no error, a match | none, 49 devices and 11 ports | | layout | met |
 
 The gain is the 15.42 MHz component of the continuous output over the amplitude at rfp minus rfn, so it includes the loss of the zero-order hold. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks.
 
-The offset row's 3-sigma offset comes from the tt mismatch run. On 133d231 its output offsets spread by 145 mV, 4.6 mV at the VGA input, so the row now applies 14 mV in each polarity (11 mV on the first circuit, whose run gave 115 mV). At 14 mV the check on a clean clone of 50fd84f (same circuits, track-and-hold extracted) gives 24.9 dB at ss_hot and 25.4 dB at ss_cold. With the offset, the VGA output sink and cascode still leave saturation at the swing's peak at ss_hot (and the sink at ss_cold at 14 mV), which stays on the pending list.
+The offset row's 3-sigma offset comes from the tt mismatch run, whose output offsets spread by 145 mV at code 7, 14 mV at the VGA input. With that offset the gain holds (24.9 dB at ss_hot), but the VGA output sink and cascode leave saturation at the swing's peak at ss_hot (and the sink at ss_cold), which stays on the pending list. The next stage must be AC-coupled or cancel the offset (`doc/datasheet.md`).
+
+The real-number model (`model/bloss.sv`) is fitted at each corner from the model bench's own runs of the front end and of the VGA, and runs in Icarus and Verilator, which must agree. Its top-code gain is within 0.09 dB of the transistor chain at every corner. The planted faults are all caught in the release run: the bias core's degeneration resistor ten times too long (bias_startup), the VGA's loads at half length (the model's gain), the phase generator's rank-2 phases swapped at its pins (phase_order), and two C1 units left with floating top plates in the layout (LVS).
+
+There is no synthesised logic in the design. The only logic is the phase generator, built from transistors, and the gain code is three static pins, so there is no RTL, no reset test and no place-and-route flow. The model is a verification view, not a design source.
+
+The release run, `signoff run --release` on commit 671ea3d, ends with SIGNOFF PASS for both configurations: every locked and own row met at every corner, DRC, LVS and extraction of the track-and-hold, and all four planted faults caught. The two stretch rows are printed as missed and gate nothing (input noise 54.4 against 50 nV/rtHz, the model's SFDR 47.1 against 50 dB at ss_cold). `signoff/pending` keeps them with their figures, and vga_offset_headroom, the output stage's room with the 3-sigma offset, which three recorded attempts did not close.
 
 The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and `make layout` joins the fingers of each device into one instance before simulation. That netlist is the same circuit and ran about 1.8 times faster in one l1 run at tt on an early draft of the layout (5 min 21 s with the fingers apart, 2 min 57 s joined). signoff checks that it matches the schematic and holds Magic's wiring capacitance.
 
@@ -82,9 +92,15 @@ The whole check that CI runs, the measurement tests, the layout, and then sign-o
 make check
 ```
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make from Debian and then runs `make check`. On 8 cores the check took 34 minutes (the check on a clean clone of commit 133d231, 240 CPU minutes, with the 128-sample runs of both configurations as the longest paths). It ends with SIGNOFF OPEN for the chain, because the phase generator's bench and the model are still pending, and with SIGNOFF PASS for the track-and-hold.
+CI runs `.ci/run`, which installs Tcl, tcllib and make from Debian, checks that the tools of the machine are there (ngspice, Magic, netgen, KLayout, Icarus, Verilator, g++, signoff and the kit), and then runs `make check`. The release run took 72 minutes on 8 cores with the two configurations side by side (the chain's rows 48 minutes at -j 6, its faults 22 minutes, and the track-and-hold's configuration, with its DRC and its five 128-sample runs at -j 2, 62 minutes), so the check runs for about an hour, over the 30 minutes that CI aims at. The model benches and the model's fault added most of that, because each model run simulates the front end, the VGA and the transistor chain at its corner.
 
-Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make crossings` (the shortest benches at the crossings of the corner ranges), `make convergence` (sfdr and l1 with a tolerance ten times tighter and half the time step), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make layout-picture` redraws `doc/layout_th.png`.
+The error budget prints its noise breakdown, the jitter-limited SNR at L1 and L2C, the gain line-up and the power of each block against the limits:
+
+```
+make budget
+```
+
+Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make crossings` (the shortest benches at the crossings of the corner ranges), `make convergence` (sfdr and l1 with a tolerance ten times tighter and half the time step), `make codes` (the gain at every code and corner), `make budget-runs` (the noise data and power split behind the budget), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make plots` redraws the datasheet's plots from the last whole sign-off run and `make codes` (it needs gnuplot), and `make layout-picture` redraws `doc/layout_th.png`.
 
 ## Layout of the repository
 

@@ -36,24 +36,24 @@ The buffer gain is now taken in hold, where the buffer drives no C1, and the tra
 
 | Corner | Model, top code | Transistors (chain) | Error | Model offset | Chain offset |
 |---|---|---|---|---|---|
-| tt | 26.892 dB | 26.828 dB | 0.064 dB | 9.12 mV | 9.28 mV |
-| ss_cold | 25.695 dB | 25.598 dB | 0.097 dB | 7.64 mV | 7.73 mV |
-| ss_hot | 26.184 dB | 26.117 dB | 0.067 dB | 7.84 mV | 7.95 mV |
-| ff_cold | 26.997 dB | 26.963 dB | 0.034 dB | 10.09 mV | 10.31 mV |
-| ff_hot | 27.499 dB | 27.473 dB | 0.027 dB | 10.69 mV | 10.92 mV |
+| tt | 26.890 dB | 26.828 dB | 0.062 dB | 9.15 mV | 9.28 mV |
+| ss_cold | 25.690 dB | 25.598 dB | 0.092 dB | 7.56 mV | 7.73 mV |
+| ss_hot | 26.186 dB | 26.117 dB | 0.069 dB | 7.83 mV | 7.95 mV |
+| ff_cold | 26.997 dB | 26.963 dB | 0.034 dB | 10.12 mV | 10.31 mV |
+| ff_hot | 27.501 dB | 27.473 dB | 0.028 dB | 10.70 mV | 10.92 mV |
 
 | Corner | buffer_gain | track_pole | hold_gain | rank2_gain | VGA pole, code 7 |
 |---|---|---|---|---|---|
 | tt | -1.50 dB | 4.92 GHz | +0.38 dB | -0.42 dB | 61.4 MHz |
-| ss_cold | -1.47 dB | 2.24 GHz | +1.40 dB | -0.46 dB | 54.7 MHz |
+| ss_cold | -1.47 dB | 2.24 GHz | +1.39 dB | -0.46 dB | 54.7 MHz |
 | ss_hot | -1.65 dB | 3.51 GHz | +0.53 dB | -0.51 dB | 54.9 MHz |
-| ff_cold | -1.38 dB | 6.00 GHz | +0.31 dB | -0.42 dB | 69.0 MHz |
+| ff_cold | -1.38 dB | 6.00 GHz | +0.31 dB | -0.41 dB | 69.0 MHz |
 | ff_hot | -1.54 dB | 6.84 GHz | +0.27 dB | -0.43 dB | 68.1 MHz |
 
-At ss_cold the split is the least physical: the track pole falls to 2.24 GHz and the held level stands 1.4 dB above the tracked one. The product is still exact, and the error there is the largest, 0.10 dB.
+At ss_cold the split is the least physical: the track pole falls to 2.24 GHz and the held level stands 1.4 dB above the tracked one. Only the product of the four front-end gains reaches the model's output, and the error there is the largest, 0.09 dB. The front end without the VGA gives each front-end gain within 0.003 dB of its fit inside the chain run at tt, so the 0.2 pF that stands for the VGA's input moves nothing that the agreement can see.
 
 The model's 1 dB compression point comes from its own VGA stage, referred to rfp minus rfn. At code 0 the VGA at ss_hot and ff_hot does not compress by 1.5 dB within the 0.6 V sweep, so the model holds the input at the end of the sweep, and the printed point (787 and 831 mV) is a lower bound of what the VGA alone would give. The model leaves out the compression of the buffer and the track-and-hold.
 
 ## Runs
 
-Every figure above comes from `signoff sim` of the model bench at each corner, one corner at a time, with the model benches added to a copy of `signoff/bloss.toml` (track-and-hold extracted), on the tree of commit 847c3fb with the model files added and not yet committed.
+The tables above come from the model bench in the release run (`signoff run --release signoff/bloss.toml`) on commit 671ea3d. The first cut's figures, with the front end fitted from the chain run, came from `signoff sim` of the model bench at each corner on the tree of commit 847c3fb with the model files added, and agreed within 0.10 dB.

@@ -78,7 +78,7 @@ The model's gain at each code agrees with these within 0.07 dB at tt (2.51, 22.0
 
 ## Output offset
 
-The 16-sample mismatch run at tt, code 7 (transistors) gives output offsets with a standard deviation of 145 mV differential, so the 3-sigma output offset is 436 mV, or about 14 mV at the VGA input. It sits on a common mode of 0.44 V next to a top-code swing of about 0.3 V peak, so the next stage must be AC-coupled (a high-pass corner well below the 2 MHz of the L1 C/A band around the IF) or must cancel the offset. With that offset applied at the VGA input the top-code gain stays at 24.9 dB or more at both slow corners, but the output sink and cascode leave saturation at the swing's peak at ss_hot (listed below). The extracted chain also has a systematic output offset of 7.7 to 10.9 mV at code 7.
+The 16-sample mismatch run at tt, code 7 (transistors) gives output offsets with a standard deviation of 145 mV differential, so the 3-sigma output offset is 436 mV, or about 14 mV at the VGA input. It sits on the output common mode of 0.44 V, so the next stage must be AC-coupled (with a high-pass corner well below the signal band around the IF) or must cancel the offset. With that offset applied at the VGA input the top-code gain stays at 24.9 dB or more at both slow corners, but the output sink and cascode leave saturation at the swing's peak at ss_hot (listed below). The extracted chain also has a systematic output offset of 7.7 to 10.9 mV at code 7.
 
 ## Linearity
 

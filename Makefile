@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -88,12 +88,29 @@ layout-picture: layout
 # missing figure instead.
 codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 	@mkdir -p build/plots
-	tclsh benches/design/codes.tcl build/codes doc/runs/codes.md build/plots/gain_codes.dat
+	tclsh benches/design/codes.tcl l1 build/codes doc/runs/codes.md build/plots/gain_codes.dat
 
 codes-%: layout
 	@mkdir -p build/codes
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
+
+# L2C at every code and corner, and its SFDR at the four corners that CI does not run, extracted.
+# The tank before the IP is retuned for the band. Statuses are ignored as in make codes.
+L2C := --at fin=1227.6e6 --at ctank=7.8p
+l2c: l2c-tt l2c-ss_cold l2c-ss_hot l2c-ff_cold l2c-ff_hot l2c-sfdr
+	@mkdir -p build/plots
+	tclsh benches/design/codes.tcl l2c build/l2c doc/runs/l2c.md build/plots/gain_codes_l2c.dat
+
+l2c-%: layout
+	@mkdir -p build/l2c
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/$*.tree
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L2C) -j 4 --out build/l2c/$*
+
+l2c-sfdr: layout
+	@mkdir -p build/l2c
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/sfdr.tree
+	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt,ss_hot,ff_cold,ff_hot --at fin=1227.65625e6 --at ctank=7.8p -j 4 --out build/l2c/sfdr
 
 # The datasheet's plots, from the last whole sign-off run (build/signoff/bloss) and make codes
 RUN := build/signoff/bloss/spec

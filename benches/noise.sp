@@ -71,8 +71,9 @@ let tkelvin = v(kelvin)
 echo "kelvin $&tkelvin" > noise.par
 
 * TANK
-* Loaded Q and centre of the source tank, seen at rfp minus rfn
-ac lin 241 1.2e9 1.95e9
+* Loaded Q and centre of the source tank, seen at rfp minus rfn. The sweep reaches below the
+* lower edge of the tank retuned for L2C.
+ac lin 305 1.0e9 1.95e9
 let tank = mag(v(rfp)-v(rfn))
 meas ac tank_peak max tank
 let tank_edge = tank_peak/sqrt(2)

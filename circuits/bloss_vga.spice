@@ -20,18 +20,21 @@ xsink_ref_cas sinkg vbc sinkx vdd sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72
 xsink_dio sinkg sinkg vss vss sg13_lv_nmos w=42u l=2u ng=3 as=10.08p ad=10.08p ps=57.44u pd=57.44u ; a third of the unit density
 
 * INPUT PAIR
-* Drains cross so that outp follows inp.
-xpair_p drainn inp srcp vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u ; gm/Id about 16
-xpair_n drainp inn srcn vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u ; gm/Id about 16
-xtail_p srcp ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u ; 34 units
-xtail_n srcn ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u ; 34 units
+* Drains cross so that outp follows inp. The pair runs at 1.5 times the first cut's current and
+* the load is 10 % shorter, which lifts the top-code gain at the 27.6 MHz L2C IF by 2.2 to 2.5 dB.
+xpair_p drainn inp srcp vss sg13_lv_nmos w=180u l=0.13u ng=12 as=38.7p ad=34.2p ps=215.16u pd=184.56u ; gm/Id about 16, 1 mA
+xpair_n drainp inn srcn vss sg13_lv_nmos w=180u l=0.13u ng=12 as=38.7p ad=34.2p ps=215.16u pd=184.56u ; gm/Id about 16, 1 mA
+xtail_p srcp ib vss vss sg13_lv_nmos w=714u l=2u ng=51 as=137.76p ad=137.76p ps=747.68u pd=747.68u ; 51 units
+xtail_n srcn ib vss vss sg13_lv_nmos w=714u l=2u ng=51 as=137.76p ad=137.76p ps=747.68u pd=747.68u ; 51 units
 * NMOS cascodes hide the short pair's output conductance from the fold node.
 xcasn_p foldp vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
 xcasn_n foldn vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
 
 * FOLD AND OUTPUT
-xfold_p foldp vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
-xfold_n foldn vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
+* The CMFB's loop gain is only about 3, so at ss_hot the fold current rather than the reference sets
+* the output level. 55 units put the output midway between the sink's and the cascode's floors there.
+xfold_p foldp vbp vdd vdd sg13_lv_pmos w=1100u l=1u ng=110 as=212p ad=209p ps=1162.4u pd=1141.8u ; 55 units
+xfold_n foldn vbp vdd vdd sg13_lv_pmos w=1100u l=1u ng=110 as=212p ad=209p ps=1162.4u pd=1141.8u ; 55 units
 xcasp_p outp vbc foldp vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
 xcasp_n outn vbc foldn vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
 * Sinks raise the cascode current, and so its gm, above what the load alone takes. They have their
@@ -39,19 +42,20 @@ xcasp_n outn vbc foldn vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124
 * The folding sources gave up the same 80 uA as the sinks, so that the common-mode pair keeps its share.
 xsink_p outp sinkg vss vss sg13_lv_nmos w=126u l=2u ng=9 as=26.04p ad=26.04p ps=143.72u pd=143.72u ; 3 units
 xsink_n outn sinkg vss vss sg13_lv_nmos w=126u l=2u ng=9 as=26.04p ad=26.04p ps=143.72u pd=143.72u ; 3 units
-xload_p outp vss vss rppd w=2u l=38u b=0 ; gm R_L ratio
-xload_n outn vss vss rppd w=2u l=38u b=0 ; gm R_L ratio
+xload_p outp vss vss rppd w=2u l=34u b=0 ; gm R_L ratio
+xload_n outn vss vss rppd w=2u l=34u b=0 ; gm R_L ratio
 
 * DEGENERATION
 * Split triode devices meet at tap. All share L = 0.5u, and the switched ones use 2u fingers like the replica.
+* The switched devices grew with the pair's current, so that gm R_deg / 2 stays near 0.15 at the top code.
 xdeg_base_p srcp vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; code 0
 xdeg_base_n srcn vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u ; code 0
-xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u ; 1x, 37 fingers
-xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u ; 1x, 37 fingers
-xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u ; 2x, 74 fingers
-xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u ; 2x, 74 fingers
-xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u ; 4x, 148 fingers
-xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u ; 4x, 148 fingers
+xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.88u pd=133.28u ; 1x, 56 fingers
+xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.88u pd=133.28u ; 1x, 56 fingers
+xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=224u l=0.5u ng=112 as=43.16p ad=42.56p ps=271.16u pd=266.56u ; 2x, 112 fingers
+xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=224u l=0.5u ng=112 as=43.16p ad=42.56p ps=271.16u pd=266.56u ; 2x, 112 fingers
+xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=448u l=0.5u ng=224 as=85.72p ad=85.12p ps=537.72u pd=533.12u ; 4x, 224 fingers
+xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=448u l=0.5u ng=224 as=85.72p ad=85.12p ps=537.72u pd=533.12u ; 4x, 224 fingers
 
 * TRACKING LEVEL
 * The replica sits on tap, and its current is taken out of tap again by a matched sink.
@@ -81,8 +85,8 @@ xavg_n outn avg vss rppd w=0.5u l=150u b=0 ; 78k, part of R_L
 xshift_src sense vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xshift vss avg sense sense sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
 * The reference divides vdd, because a bias current through rppd rose to 0.69 V at ff_hot and starved the PMOS cascodes.
-xref_top vdd ref vss rppd w=0.5u l=116u b=0 ; ref at 0.356 vdd
-xref ref vss vss rppd w=0.5u l=64u b=0 ; 13 uA at tt
+xref_top vdd ref vss rppd w=0.5u l=112.5u b=0 ; ref at 0.375 vdd
+xref ref vss vss rppd w=0.5u l=67.5u b=0 ; 13 uA at tt
 xrefshift_src refshift vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u ; 20 uA
 xrefshift vss ref refshift refshift sg13_lv_pmos w=80u l=0.3u ng=8 as=18.2p ad=15.2p ps=103.64u pd=83.04u ; own well
 xcmfb_p foldp sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node

@@ -184,3 +184,76 @@ ss_cold and ff_hot at code 7. Its findings keep the numbers of that review.
        offset at 1.08 V and 105 C, and the item stays listed with its best figures.
      - gain_top_offset and the windowed headroom figures at ss_cold and ss_hot
        (``doc/notes/vga-offset-headroom.md``); the pending item vga_offset_headroom.
+
+Review of the second-phase plan
+-------------------------------
+
+The plan's second phase (L2C from the same clock, the offset servo, a quieter rank 2, the
+power-down pin, the other blocks drawn and the CI time) was read by a reviewer who had no part
+in it, with the requirements and the whole plan, and worked through by hand. Its five
+findings, and two from the review of the release, keep their numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - A servo behind a passive rppd and MIM filter gives a loop gain of only 0.5 (R_L near
+       5 kOhm, a 100 uS servo pair), so the 436 mV output offset falls only to about 290 mV.
+       The correction needs about 64 uA a side for 14 mV at the VGA input, not 42 uA.
+     - serious
+     - A gm-C integrator on MIM supplies the DC gain, and the injection pair on the fold
+       nodes is sized for the +-20 mV range (about +-92 uA a side).
+     - servo_stability and servo_highpass at every corner (the servo bench), the 3-sigma
+       output offset row of the 16-sample mismatch run, the offset headroom rows, and the
+       noise rows.
+   * - 16
+     - The VGA's reference divider (360 squares of rppd across vdd, 13 to 16 uA) and the
+       switching clock input keep drawing current with en low, over the 10 uA power-down row.
+     - serious
+     - An NMOS foot switch on en opens the divider, and the clock is gated at its input.
+     - the powered-down current row at every corner, with the power-down pin (not built
+       yet, listed in ``signoff/pending``).
+   * - 17
+     - A held servo integrator leaks to a rail over a long power-down at 105 C, and then
+       needs about 9 us to bring the output offset back under 30 mV.
+     - serious
+     - The wake-up row holds the differential output offset within 30 mV from the
+       integrator's worst state, within 3 us, so the servo needs a fast acquisition after
+       en rises or a stated longer wake-up.
+     - the wake-up row at every corner, with the power-down pin (not built yet, listed in
+       ``signoff/pending``).
+   * - 18
+     - 250 CPU minutes take 125 minutes on two cores, over the 120-minute limit of CI.
+     - serious
+     - Each step of the phase ends at or under 40 minutes on 8 cores and 300 CPU minutes,
+       budgeted from each bench's slowest corner. The L2C SFDR runs on the model at every
+       corner and on transistors at ss_cold, and ``make l2c`` records the other corners.
+     - the CPU table and the CI time in the README, from the final clean-clone check.
+   * - 19
+     - A quieter rank-2 current source needs about 135 mV of degeneration, while the source
+       keeps about 70 mV at ss_hot.
+     - moderate
+     - C2 alone grows to at least 2 pF a side.
+     - the noise rows and the stretch row at every corner, with the larger C2 (not built
+       yet, listed in ``signoff/pending``).
+   * - 20
+     - On a fresh clone ``make l1``, the main job, stops because the extracted track-and-hold
+       has not been built.
+     - moderate
+     - ``make l1`` builds the layout and its extraction when they are missing or older
+       than their sources.
+     - ``make l1`` alone on a fresh clone.
+   * - 21
+     - The model's planted fault reruns the model bench at every corner, and each run
+       simulates the whole transistor chain, so its five runs took 16 minutes nearly alone
+       at the end of CI.
+     - moderate
+     - The fault is aimed at model_sfdr, which fits the model from its own front-end and
+       VGA runs without the transistor chain, through the own row model_gain.
+     - fault_circuit_model; the CPU table and the CI time in the README.

@@ -30,8 +30,8 @@ xcasn_p foldp vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p p
 xcasn_n foldn vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u ; weak inversion
 
 * FOLD AND OUTPUT
-xfold_p foldp vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
-xfold_n foldn vbp vdd vdd sg13_lv_pmos w=780u l=1u ng=78 as=151.2p ad=148.2p ps=830.24u pd=809.64u ; 39 units
+xfold_p foldp vbp vdd vdd sg13_lv_pmos w=920u l=1u ng=92 as=177.8p ad=174.8p ps=975.56u pd=954.96u ; 39 units and 7 for the servo tail
+xfold_n foldn vbp vdd vdd sg13_lv_pmos w=920u l=1u ng=92 as=177.8p ad=174.8p ps=975.56u pd=954.96u ; 39 units and 7 for the servo tail
 xcasp_p outp vbc foldp vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
 xcasp_n outn vbc foldn vdd sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; weak inversion
 * Sinks raise the cascode current, and so its gm, above what the load alone takes. They have their
@@ -89,5 +89,45 @@ xcmfb_p foldp sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p 
 xcmfb_n foldn sense cmtail vss sg13_lv_nmos w=32u l=0.3u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; pulls from the fold node
 xcmfb_ref vdd refshift cmtail vss sg13_lv_nmos w=64u l=0.3u ng=8 as=14.56p ad=12.16p ps=83.64u pd=67.04u ; both halves
 xcmfb_tail cmtail ib vss vss sg13_lv_nmos w=168u l=2u ng=12 as=36.12p ad=31.92p ps=201.16u pd=172.56u ; 12 units
+
+* OFFSET SERVO
+* The loop gain is T = A_f gm_int (g_inj R_eff) / (s C_int), with the follower gain A_f = 0.98,
+* gm_int = 0.95 uS, g_inj R_eff = 3.1 (the output's differential change for a change of vint,
+* fold-node loss included) and C_int = 10.1 pF at tt: 45 kHz unity gain, 30 to 65 kHz over the
+* corners. It enters after the input pair, so it does not move with the code. When R_L or the
+* fold current changes, rescale C_int or the integrator tail to keep the corner.
+
+* Sense followers
+xservo_src_p servop vbpl vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 2 uA
+xservo_src_n servon vbpl vdd vdd sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 2 uA
+xservo_follow_p vss outp servop servop sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 5 fF on the output
+xservo_follow_n vss outn servon servon sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 5 fF on the output
+
+* Integrator
+* The pair is long and strongly inverted, so that its sources sit low enough for vint to swing
+* down to about 0.63 V at ss_hot. The output side's device drives vint, so vint rises when outp > outn.
+xservo_pair_p mirror servop itail vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; gm_int 0.95 uS at 0.12 uA
+xservo_pair_n vint servon itail vss sg13_lv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xservo_tail itail ib vss vss sg13_lv_nmos w=1u l=12u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 0.24 uA, 1/84 of the unit
+xservo_diode mirror mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; weak inversion, vint up to vdd - 0.1 V
+xservo_mirror vint mirror vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xservo_cap1 vint vss cap_cmim w=58u l=58u ; C_int, two of 5.05 pF
+xservo_cap2 vint vss cap_cmim w=58u l=58u
+
+* Injection
+* The reference sits at 0.73 vdd, in the middle of vint's range at 1.08 V. Its 4 pF keeps the
+* divider's noise off the injection pair at the IF.
+xservo_ref_top vdd servoref vss rppd w=0.5u l=104u b=0
+xservo_ref_bottom servoref vss vss rppd w=0.5u l=281u b=0
+xservo_ref_cap servoref vss cap_cmim w=52u l=52u ; 4 pF
+* The rppd degeneration takes g_inj from 1.8 to 0.97 mS, under the 1 mS that keeps the pair's noise
+* near 0.7 nV/rtHz at the VGA input, and widens the linear range. The pair then corrects +-20 mV at
+* the VGA input at every corner, with vint between 0.57 and 1.0 V at ss_hot.
+xservo_inj_p foldp vint injp vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; L = 1u for the fold node's resistance
+xservo_inj_n foldn servoref injn vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xservo_deg_p injp injtail vss rppd w=2u l=3.5u b=0 ; about 490 Ohm
+xservo_deg_n injn injtail vss rppd w=2u l=3.5u b=0
+* Each folding source carries half of this tail more.
+xservo_inj_tail injtail ib vss vss sg13_lv_nmos w=210u l=2u ng=15 as=42p ad=42p ps=230u pd=230u ; 15 units, 326 uA at tt
 
 .ends bloss_vga

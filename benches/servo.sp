@@ -51,6 +51,18 @@ ecopy copy 0 xclosed.vint 0 1
 rhold copy hold 1
 chold hold 0 1e6
 ehold xopen.vint 0 hold 0 1
+* BALANCE POINT
+* The bench holds the integrators of copies 1 and 3 at the level that nulls their output
+* difference, through 1 TH that is a short at DC and open at every analysed frequency. The loop
+* is then measured about its balance point whatever its polarity, and a loop that is positive at
+* DC reads a negative margin instead of resting at a rail. The VGA's own DC solution is checked
+* by the l1 and mismatch benches. The forcing is bounded to 0.73 vdd +-0.4 V, because a linear
+* one of gain 1e5 let the operating point of the ac analysis land at vint near 9 V at ff_cold.
+bbalance_1 balance1 0 v=0.73*v(vdd) + 0.4*tanh(2500*(v(outp1) - v(outn1)))
+lbalance_1 balance1 xclosed.vint 1e12
+bbalance_3 balance3 0 v=0.73*v(vdd) + 0.4*tanh(2500*(v(outp3) - v(outn3)))
+lbalance_3 balance3 xsignal.vint 1e12
+
 * Differential test current
 iinj_p1 0 outp1 dc 0 ac 1
 iinj_n1 0 outn1 dc 0 ac 1 180
@@ -68,11 +80,9 @@ if op_found = 0
   echo "ERROR: DC operating point of the servo bench did not converge"
   quit 1
 end
-let offset_mv = 1000*(v(outp1) - v(outn1))
 let vint = v(xclosed.vint)
 let tail = @n.xclosed.xservo_inj_tail.nsg13_lv_nmos[vds] - @n.xclosed.xservo_inj_tail.nsg13_lv_nmos[vdss]
 let tail_mv = 1000*tail
-set servo_offset = "$&offset_mv"
 set servo_vint = "$&vint"
 set servo_tail = "$&tail_mv"
 
@@ -136,7 +146,6 @@ let highpass = hp/1000
 echo "phase_margin_deg = $&pm"
 echo "unity_khz = $&unity_khz"
 echo "highpass_khz = $&highpass"
-echo "servo_offset_mv = $servo_offset"
 echo "servo_vint_v = $servo_vint"
 echo "servo_tail_headroom_mv = $servo_tail"
 .endc

@@ -1,0 +1,72 @@
+# VGA: offset servo
+
+The servo inside bloss_vga holds the differential DC at the output near zero, so the output stack no longer has to carry the input offset times the top-code gain on top of the swing. It is a gm-C integrator that senses the outputs and steers a small degenerated pair on the fold nodes. The ports of the block are unchanged.
+
+## Design
+
+- Two PMOS source followers (4u/1u, own well, 2 uA each from vbpl) lift outp and outn by about 0.44 V into the range of an NMOS pair. Each follower's gate is bootstrapped, so it adds about 5 fF to its output (Cgg of 26 fF at tt, gain 0.98).
+- The integrator is an NMOS pair (0.5u/40u, 0.12 uA a side, gm_int = 0.95 uS at tt) with a PMOS mirror load (8u/2u, weak inversion). Its output vint drives 10.1 pF of MIM to vss. The pair is long and strongly inverted, so its sources sit near 0.42 V at tt and vint can swing from about 0.63 V to vdd less 0.1 V.
+- The injection pair (40u/1u, 490 Ohm of rppd in each source, 326 uA tail at tt) has its gates on vint and on a reference at 0.73 vdd, and its drains on foldp and foldn. Its degenerated gm is 0.97 mS a side. The reference comes from its own rppd divider with 4 pF on it.
+- Each folding source grew by 7 units (920 um), about the tail's half, so that the cascode current is what it was.
+
+The polarity is set by the integrator: the output side of its pair has its gate on the outn follower, so vint rises when outp > outn, and the injection device on foldp then pulls more and lowers outp.
+
+## Loop
+
+The loop gain is T(s) = A_f gm_int (g_inj R_eff) / (s C_int), where g_inj R_eff = 3.1 is the output's differential change for a change of vint (the fold-node loss included). At tt this gives a unity-gain frequency of 45 kHz, and the IF response has its high-pass corner there. The loop enters after the input pair, so the corner moves by under 2 % between codes 0 and 7. Every other pole is far above it: the mirror pole is near 5 MHz and the output pole near 60 MHz, which leaves about 89 deg of phase margin. The DC loop gain is about 170 (gm_int over the 17 nS at vint, times A_f g_inj R_eff), so 14 mV at the input, about 440 mV at the output without the servo, leaves about 2.5 mV.
+
+When the input pair's current or the load changes, T scales with R_L and with the fold-node loss. The corner is restored with C_int or the integrator tail (gm_int goes roughly with the square root of the tail current, because the pair is near strong inversion).
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 88.9 | 89.0 | 89.3 | 88.4 | 88.8 |
+| Unity-gain frequency (kHz) | 45.2 | 38.4 | 30.1 | 65.4 | 49.5 |
+| High-pass corner, code 7 (kHz) | 46.4 | 39.3 | 30.8 | 67.4 | 51.0 |
+| High-pass corner, code 0 (kHz) | 47.0 | 39.6 | 31.5 | 67.9 | 51.9 |
+| vint at balance (V) | 0.875 | 0.788 | 0.788 | 0.963 | 0.963 |
+| Injection tail above saturation (mV) | 217 | 187 | 67 | 360 | 206 |
+
+## Range
+
+The correction is limited by the swing of vint, between the integrator pair leaving saturation at the bottom and the mirror at the top. In a DC hand deck of bloss_bias and bloss_vga at code 7, with a threshold shift on one input device, the output offset left by the servo was:
+
+| Input offset | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| -20 mV | 4.2 mV | 5.0 mV | 19.2 mV | 2.5 mV | 4.6 mV |
+| -14 mV | 2.3 mV | 3.7 mV | 4.3 mV | 1.4 mV | 0.7 mV |
+| +14 mV | -2.9 mV | -0.6 mV | -4.2 mV | -3.0 mV | -6.2 mV |
+| +20 mV | -4.7 mV | -1.9 mV | -13.8 mV | -4.0 mV | -9.2 mV |
+| +30 mV | -34.5 mV | -113 mV | -75 mV | -11.4 mV | -38.5 mV |
+
+Without the servo, 14 mV gives about 440 mV. The range is therefore at least +-20 mV at every corner, with ss_hot at its edge on the negative side, where vint reaches 1.0 V.
+
+## Noise
+
+In a .noise run of the VGA alone at tt and 105 C, code 7, the servo adds 20 nV/rtHz at the output at 15.42 MHz, 0.66 nV/rtHz at the VGA input. The degeneration resistors give most of it (10.1 nV/rtHz each at the output), then the injection devices (8.9 and 9.1) and the reference divider (5.1). The integrator and the followers are filtered by C_int and add under 1 nV/rtHz at the output. The chain's folded estimate moved from 53.75 to 53.79 nV/rtHz.
+
+## Results
+
+| Row or figure | Before (1b0cd78) | With the servo | Limit |
+|---|---|---|---|
+| Code 7 gain, tt | 26.83 dB | 26.65 dB | |
+| Code 0 gain, tt | 2.46 dB | 2.28 dB | at most 6 dB |
+| Power, tt | 11.33 mW | 11.74 mW | at most 15 mW |
+| Noise, tt, 105 C | 53.75 nV/rtHz | 53.79 nV/rtHz | at most 70 nV/rtHz |
+| Sink headroom, ss_hot, -14 / +14 mV | -90 / -83 mV | 89 / 107 mV | at least 20 mV |
+| Cascode headroom, ss_hot, -14 / +14 mV | -63 / -61 mV | 121 / 107 mV | at least 20 mV |
+| Sink headroom, ss_cold, -14 / +14 mV | -35 / -23 mV | 162 / 174 mV | at least 20 mV |
+| Cascode headroom, ss_cold, -14 / +14 mV | 7 / 12 mV | 197 / 183 mV | at least 20 mV |
+| Code 7 gain, ss_hot, -14 / +14 mV | 24.89 / 25.12 dB | 25.86 / 25.86 dB | at least 24 dB |
+| Code 7 gain, ss_cold, -14 / +14 mV | 25.37 / 25.39 dB | 25.39 / 25.36 dB | at least 24 dB |
+| Output offset in the l1 window, ss_hot, -14 / +14 mV | | 9.0 / 6.0 mV | |
+| CMFB phase margin, worst corner | 68.0 deg (ff_cold) | 77.1 deg (ff_cold) | at least 45 deg |
+| VGA alone, code 7, settled / at the IF, tt | 30.07 / 29.81 dB | 30.04 / 29.64 dB | |
+| Output offset, 3 sigma of 16 samples, tt | | 243.7 mV | at most 30 mV |
+
+The mismatch row is missed. The servo settles in the operating point, but the sampled offset of the front end only appears in the clocked transient, which is far shorter than the loop's time constant (note 'VGA servo: the mismatch run does not see the settled servo').
+
+The code 7 and code 0 gains at tt each lose 0.18 dB. About 0.1 dB of it is the larger folding source and 0.1 dB the injection devices' capacitance on the fold nodes (note 'VGA: servo loading of the fold nodes'). The l1 bench still reads an output offset of about 7 mV at tt with no offset set. The operating point settles the servo with the track-and-hold in its DC state, and the difference between that and the clocked average is too slow for the 0.37 us transient to correct (the loop's time constant is 3.5 us).
+
+## Runs
+
+The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF.

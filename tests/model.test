@@ -117,6 +117,136 @@ test compression-2 {a stage that only clips compresses where the fundamental of 
     list [near [modelfit::fundamental_ratio $point 0.0 0.0 0.1] [expr {10 ** (-1 / 20.0)}] 1e-9] [expr {$point > 0.1 && $point < 0.2}]
 } -result {1 1}
 
+# HARMONICS AT THE IF
+
+# A VGA driven by amplitude cos(w t + 0.4) at 15.42 MHz: gain 3 times x + cubic x^3 + quintic x^5,
+# an even term and an offset, behind a one-pole at pole and a delay of 1.3 ns, sampled on a
+# 20 ps grid for two periods. The third harmonic can be turned by twist (rad) against the
+# static stage's. Columns: times input output.
+proc synthetic_if {amplitude cubic quintic pole {twist 0.0}} {
+    global pi
+    set f 15.42e6
+    set c1 [expr {$amplitude + 0.75 * $cubic * $amplitude ** 3 + 0.625 * $quintic * $amplitude ** 5}]
+    set c3 [expr {0.25 * $cubic * $amplitude ** 3 + 0.3125 * $quintic * $amplitude ** 5}]
+    set c5 [expr {0.0625 * $quintic * $amplitude ** 5}]
+    set times {}
+    set input {}
+    set output {}
+    for {set n 0} {$n <= 6486} {incr n} {
+        set t [expr {$n * 20e-12}]
+        set phase [expr {2.0 * $pi * $f * $t + 0.4}]
+        set late [expr {2.0 * $pi * $f * ($t - 1.3e-9) + 0.4}]
+        set y 0.002
+        foreach k {1 3 5} c [list $c1 $c3 $c5] turn [list 0.0 $twist 0.0] {
+            set y [expr {$y + 3.0 * $c / hypot(1.0, $k * $f / $pole) * cos($k * $late - atan($k * $f / $pole) + $turn)}]
+        }
+        set y [expr {$y + 0.01 * cos(2.0 * $late)}]
+        lappend times $t
+        lappend input [expr {$amplitude * cos($phase)}]
+        lappend output $y
+    }
+    return [list $times $input $output]
+}
+
+test harmonics-1 {the odd terms come back through the pole and the delay} -body {
+    lassign [synthetic_if 0.08 -3.0 -40.0 60e6] times input output
+    set tones [modelfit::harmonics $times $input $output 15.42e6 60e6 [expr {1.0 / 15.42e6}] 1]
+    lassign [modelfit::odd_terms [dict get $tones amplitude] [dict get $tones third] [dict get $tones fifth]] cubic quintic
+    list [near [dict get $tones amplitude] 0.08 1e-6] [near $cubic -3.0 0.01] [near $quintic -40.0 1.0]
+} -result {1 1 1}
+
+test harmonics-2 {an expanding stage gives a positive cubic term, a compressing one a negative} -body {
+    set signs {}
+    foreach cubic {2.0 -2.0} {
+        lassign [synthetic_if 0.08 $cubic 0.0 60e6] times input output
+        set tones [modelfit::harmonics $times $input $output 15.42e6 60e6 [expr {1.0 / 15.42e6}] 1]
+        lappend signs [expr {[dict get $tones third] > 0}] \
+            [near [lindex [modelfit::odd_terms [dict get $tones amplitude] [dict get $tones third] [dict get $tones fifth]] 0] $cubic 0.01]
+    }
+    set signs
+} -result {1 1 0 1}
+
+test harmonics-6 {a third turned near quadrature keeps its magnitude and the sign of its in-phase part} -body {
+    set found {}
+    foreach twist {1.2 -1.9} {
+        lassign [synthetic_if 0.08 -3.0 0.0 60e6 $twist] times input output
+        set tones [modelfit::harmonics $times $input $output 15.42e6 60e6 [expr {1.0 / 15.42e6}] 1]
+        lappend found [near [dict get $tones third] [expr {(cos($twist) > 0 ? -1 : 1) * 0.25 * 3.0 * 0.08 ** 2 / (1.0 - 0.75 * 3.0 * 0.08 ** 2)}] 1e-5]
+    }
+    set found
+} -result {1 1}
+
+test harmonics-3 {without the pole taken out the third harmonic reads low} -body {
+    lassign [synthetic_if 0.08 -3.0 0.0 60e6] times input output
+    set right [dict get [modelfit::harmonics $times $input $output 15.42e6 60e6 [expr {1.0 / 15.42e6}] 1] third]
+    set wrong [dict get [modelfit::harmonics $times $input $output 15.42e6 1e12 [expr {1.0 / 15.42e6}] 1] third]
+    expr {abs($wrong) < 0.9 * abs($right)}
+} -result 1
+
+test harmonics-4 {a window too short for the fit fails} -body {
+    lassign [synthetic_if 0.08 -3.0 0.0 60e6] times input output
+    modelfit::harmonics $times $input $output 15.42e6 60e6 0.0 0.01
+} -returnCodes error -match glob -result {*too few for the harmonic fit}
+
+test harmonics-5 {a window beyond the record fails} -body {
+    lassign [synthetic_if 0.08 -3.0 0.0 60e6] times input output
+    modelfit::harmonics $times $input $output 15.42e6 60e6 [expr {1.0 / 15.42e6}] 2
+} -returnCodes error -match glob -result {*outside the record*}
+
+test odd-terms-1 {harmonics that no rising stage gives fail} -body {
+    modelfit::odd_terms 0.08 0.5 0.0
+} -returnCodes error -match glob -result {*fit no rising stage}
+
+# The VGA deck's tables for eight equal codes: gain 3 with a 60 MHz pole, cubic -3 per V^2 at
+# the IF and -5 per V^2 in the DC sweep, driven at 80 mV.
+proc synthetic_vga {folder frequency} {
+    global pi
+    file mkdir $folder
+    set rows {}
+    foreach f [list 100e3 7.76e6 15.42e6] {
+        lappend rows "$f $f [lrepeat 8 [expr {3.0 / hypot(1.0, $f / 60e6)}]]"
+    }
+    write_rows [file join $folder vga_ac.dat] $rows
+    foreach name {rising falling} sign {1 -1} {
+        set rows {}
+        for {set k 0} {$k <= 600} {incr k} {
+            set x [expr {$sign * $k * 1e-3}]
+            set y [expr {3.0 * ($x - 5.0 * $x ** 3) + 0.004}]
+            lappend rows "$x $x [lrepeat 8 $y]"
+        }
+        write_rows [file join $folder vga_$name.dat] $rows
+    }
+    lassign [synthetic_if 0.08 -3.0 0.0 60e6] times input output
+    set rows {}
+    foreach t $times x $input y $output {
+        lappend rows "$t [string repeat "$x $y " 8]"
+    }
+    write_rows [file join $folder vga_tran.dat] $rows
+    write_rows [file join $folder vga_tran.par] [list "fif = $frequency" {if_level = 0.08} {if_settle = 1} {if_periods = 1}]
+}
+
+test vga-1 {the odd terms come from the IF, the offset and the reach from the DC sweep} -body {
+    set folder [file join $scratch vga]
+    synthetic_vga $folder 15.42e6
+    set fit [dict get [modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6] 5]
+    # The DC curve is 1.5 dB down at 0.1781 V, where 1 - 5 x^2 = 10^(-1.5/20).
+    list [near [dict get $fit cubic] -3.0 0.01] [near [dict get $fit offset] 0.004 1e-9] [near [dict get $fit pole] 60e6 1e4] \
+        [near [dict get $fit limit] 0.1781 0.0015]
+} -result {1 1 1 1}
+
+test vga-2 {a transient at another frequency than the IF fails} -body {
+    set folder [file join $scratch vga_other]
+    synthetic_vga $folder 27.6e6
+    modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6
+} -returnCodes error -match glob -result {*not at the IF*}
+
+test vga-3 {a missing transient fails} -body {
+    set folder [file join $scratch vga_missing]
+    synthetic_vga $folder 15.42e6
+    file delete [file join $folder vga_tran.dat]
+    modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6
+} -returnCodes error -match glob -result {no data file*}
+
 # FRONT END
 
 # A chain run as the fit reads it: the buffer at gain 0.8 with a one-pole track of 5 GHz into
@@ -182,6 +312,45 @@ test frontend-1 {buffer gain, track pole, hold gain read at the rank-2 copy, and
         [near [dict get $front sample_delay] 0.28e-9 0.02e-9] [near [dict get $front transfer_delay] 0.69e-9 0.02e-9]
 } -result {1 1 1 1 1 1 1 1}
 
+# OFFSET SERVO
+
+# Magnitude of a VGA of mid-band gain 30 with a first-order high-pass at corner and a one-pole
+# at 60 MHz, swept from 1 kHz at ten points a decade and last at the IF.
+proc band_sweep {corner} {
+    set frequencies {}
+    set gains {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend frequencies [expr {1e3 * 10 ** ($k / 10.0)}]
+    }
+    lappend frequencies 15.42e6
+    foreach f $frequencies {
+        set highpass [expr {$corner > 0 ? ($f / $corner) / hypot(1.0, $f / $corner) : 1.0}]
+        lappend gains [expr {30.0 * $highpass / hypot(1.0, $f / 60e6)}]
+    }
+    return [list $frequencies $gains]
+}
+
+test band-1 {gain, corner and pole of a band-pass VGA, at two corners} -body {
+    set found {}
+    foreach corner {20e3 250e3} {
+        lassign [band_sweep $corner] frequencies gains
+        set fit [modelfit::band $frequencies $gains 15.42e6]
+        lappend found [near [dict get $fit gain] 30.0 0.01] [near [dict get $fit highpass] $corner [expr {0.005 * $corner}]] \
+            [near [dict get $fit pole] 60e6 0.3e6]
+    }
+    set found
+} -result {1 1 1 1 1 1}
+
+test band-2 {a VGA without a servo has no corner, and the fit fails} -body {
+    lassign [band_sweep 0] frequencies gains
+    modelfit::band $frequencies $gains 15.42e6
+} -returnCodes error -match glob -result {*no servo corner}
+
+test band-3 {a sweep that does not end at the IF fails} -body {
+    lassign [band_sweep 20e3] frequencies gains
+    modelfit::band [lrange $frequencies 0 end-1] [lrange $gains 0 end-1] 15.42e6
+} -returnCodes error -match glob -result {*not at the IF*}
+
 # PARAMETER FILE
 
 test parameters-1 {what is written is read back} -body {
@@ -191,7 +360,7 @@ test parameters-1 {what is written is read back} -body {
     modelfit::write_parameters $path $parameters
     set back [modelfit::read_parameters $path]
     list [dict size $back] [near [dict get $back track_pole] 4.567e9 1.0] [near [dict get $back vga_gain_7] 30.0 1e-9]
-} -result {55 1 1}
+} -result {63 1 1}
 
 test parameters-2 {a missing file fails} -body {
     modelfit::read_parameters [file join $scratch none.par]
@@ -297,6 +466,53 @@ test jitter-1 {the clock jitter's rms is the sigma given, and a seed repeats its
     set parameters [modelfit::read_parameters [file join $here cases model_closed_form.par]]
     set expected [expr {30.0 * [modelfit::front_gain $parameters 1575.42e6] * 0.1 * 2.0 * $pi * 1575.42e6 * 2e-12 / sqrt(2.0)}]
     list [near [expr {$rms / $expected}] 1.0 0.1] [expr {$first eq $again}] [expr {$first ne $other}]
+} -result {1 1 1}
+
+# The servo at 100 kHz on every code: the output offset is gone, and a carrier 100 kHz above
+# the 26th clock harmonic reads 3 dB down against the model without it. The reads begin 20 us
+# in, twelve time constants of the corner after the tone starts.
+proc servo_reads {name parameter_file} {
+    global icarus here scratch
+    set data [file join $scratch $name.dat]
+    modelfit::simulate [list vvp -n $icarus] [file join $scratch $name.log] [dict create \
+        parameters [file join $here cases $parameter_file] mode reads out $data code 7 \
+        amplitude 0.01 frequency [expr {26 * 60e6 + 100e3}] fclk 60e6 tck 1e-9 start 20e-6 count 1200 \
+        read_early 0.3e-9 jitter 0 seed 1]
+    lassign [signal::read_table $data 3] times ifp ifn
+    set fit [signal::fit_tones $times [signal::difference $ifp $ifn] {100e3}]
+    return [list [lindex [dict get $fit amplitudes] 0] [dict get $fit dc]]
+}
+
+test servo-1 {the servo's corner takes the output offset away and the tone at its corner 3 dB down} -body {
+    lassign [servo_reads plain model_closed_form.par] plain_amplitude plain_offset
+    lassign [servo_reads servo model_servo.par] servo_amplitude servo_offset
+    list [near [expr {$servo_amplitude / $plain_amplitude}] [expr {sqrt(0.5)}] 0.005] \
+        [near $plain_offset 5e-3 0.2e-3] [near $servo_offset 0.0 0.05e-3]
+} -result {1 1 1}
+
+test servo-2 {a corner at the VGA pole stops the model} -setup {
+    set path [file join $scratch servo_pole.par]
+    set parameters [modelfit::read_parameters [file join $here cases model_closed_form.par]]
+    dict set parameters vga_highpass_3 [dict get $parameters vga_pole_3]
+    modelfit::write_parameters $path $parameters
+} -body {
+    modelfit::waveform [list vvp -n $icarus] [file join $scratch servo_pole] $path 7 10e-3 \
+        {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+} -returnCodes error -match glob -result {*code 3 needs a high-pass corner*}
+
+test l2c-1 {the L2C tone is coherent with the 4096 reads, and its reads carry the closed-form gain at 27.6 MHz} -body {
+    set folder [file join $scratch l2c]
+    file mkdir $folder
+    set path [file join $here cases model_closed_form.par]
+    set run {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
+    lassign [model_sfdr::reads $folder l2c [dict create icarus [list vvp -n $icarus]] {icarus} $path $run 1227.6e6 1885] data parameter_file
+    set figures [conversion::sfdr $data $parameter_file]
+    set fin [dict get [signal::read_parameters $parameter_file {fclk fin tck tstart nsamples}] fin]
+    # Once-a-period reads late in the hold carry no hold sinc, and the VGA has settled by then.
+    set parameters [modelfit::read_parameters $path]
+    set expected [expr {1e3 * 0.1 * [modelfit::front_gain $parameters $fin] * 2.0}]
+    list [near $fin 1227.6123046875e6 1.0] [near [dict get $figures output_mv] $expected [expr {0.01 * $expected}]] \
+        [expr {[dict get $figures sfdr_db] > 30}]
 } -result {1 1 1}
 
 # BENCHES

@@ -10,9 +10,12 @@ namespace eval modelfit {
     variable grid_step 10e-12  ;# uniform grid of the tone fits
     variable output_step 10e-12 ;# grid of the model's output in the l1 form
     variable compressed 1.5    ;# dB below the small-signal line where the transfer fit stops
+    variable harmonic_step 20e-12 ;# grid of the harmonic fits at the IF
+    variable sfdr_amplitude 100e-3 ;# rfp minus rfn, peak, of the model's SFDR rows
     variable agreement 1e-9    ;# largest difference between the simulators, of full scale
+    variable window 8          ;# clock periods of the front-end and chain runs
     variable front_names {buffer_gain track_pole hold_gain sample_delay transfer_delay rank2_gain rank2_offset}
-    variable code_names {vga_gain vga_pole vga_cubic vga_quintic vga_limit vga_offset}
+    variable code_names {vga_gain vga_pole vga_cubic vga_quintic vga_limit vga_offset vga_highpass}
 }
 
 # Every name that the model's parameter file must hold, once each.
@@ -231,6 +234,12 @@ proc modelfit::transfer {inputs outputs} {
     lassign [odd_fit $sorted_x $sorted_y $limit] a1 a3 a5
     set cubic [expr {$a3 / $a1}]
     set quintic [expr {$a5 / $a1}]
+    return [dict create offset $offset slope $slope cubic $cubic quintic $quintic \
+        limit [rising_limit $cubic $quintic $limit] reach $limit]
+}
+
+# The limit cut back to where x + cubic x^3 + quintic x^5 stops rising.
+proc modelfit::rising_limit {cubic quintic limit} {
     set steps 1000
     for {set k 1} {$k <= $steps} {incr k} {
         set x [expr {$limit * $k / $steps}]
@@ -242,7 +251,56 @@ proc modelfit::transfer {inputs outputs} {
     if {$limit <= 0.0} {
         error "the fitted transfer falls from zero input on"
     }
-    return [dict create offset $offset slope $slope cubic $cubic quintic $quintic limit $limit]
+    return $limit
+}
+
+# HARMONICS AT THE IF
+
+# Odd harmonics of a VGA driven by a sine at frequency, over whole periods from start. The
+# output's harmonics are referred back through the model's one-pole at each harmonic, and the
+# VGA's excess phase at the fundamental is taken as a delay and removed from each harmonic.
+# The model's stage is static, so its harmonics lie in phase with the drive or against it,
+# while the VGA's third at code 0 lies nearly in quadrature. Each harmonic therefore keeps its
+# magnitude, which sets the spurs, and takes the sign of its in-phase part. Returns a dict of
+# amplitude (input, peak), third and fifth (signed ratios to the fundamental).
+proc modelfit::harmonics {times input output frequency pole start periods} {
+    variable harmonic_step
+    set points [expr {int(round($periods / $frequency / $harmonic_step))}]
+    if {$points < 100} {
+        error "[format %.3g $periods] periods at [format %.4g $frequency] Hz give $points points, too few for the harmonic fit"
+    }
+    set step [expr {$periods / $frequency / $points}]
+    set grid {}
+    for {set k 0} {$k < $points} {incr k} {
+        lappend grid [expr {$start + $k * $step}]
+    }
+    set input [signal::resample $times $input $start $step $points]
+    set output [signal::resample $times $output $start $step $points]
+    set tones [lmap k {1 2 3 4 5} {expr {$k * $frequency}}]
+    set drive [signal::fit_tones $grid $input [lrange $tones 0 0]]
+    set response [signal::fit_tones $grid $output $tones]
+    set amplitudes [dict get $response amplitudes]
+    set phases [dict get $response phases]
+    set fundamental [expr {[lindex $amplitudes 0] * hypot(1.0, $frequency / $pole)}]
+    set shift [expr {[lindex $phases 0] + atan($frequency / $pole)}]
+    set ratios {}
+    foreach k {3 5} {
+        set magnitude [expr {[lindex $amplitudes $k-1] * hypot(1.0, $k * $frequency / $pole)}]
+        set phase [expr {[lindex $phases $k-1] + atan($k * $frequency / $pole) - $k * $shift}]
+        lappend ratios [expr {(cos($phase) < 0.0 ? -$magnitude : $magnitude) / $fundamental}]
+    }
+    return [dict create amplitude [lindex [dict get $drive amplitudes] 0] third [lindex $ratios 0] fifth [lindex $ratios 1]]
+}
+
+# Cubic and quintic terms of x + cubic x^3 + quintic x^5 whose third and fifth harmonics, as
+# ratios to the fundamental, are those given for a sine of the given amplitude.
+proc modelfit::odd_terms {amplitude third fifth} {
+    set denominator [expr {1.0 - 3.0 * $third + 5.0 * $fifth}]
+    if {$amplitude <= 0.0 || $denominator <= 0.0} {
+        error "harmonics [format %.3g $third] and [format %.3g $fifth] at [format %.3g $amplitude] V fit no rising stage"
+    }
+    set lift [expr {1.0 / $denominator}]
+    return [list [expr {4.0 * ($third - 5.0 * $fifth) * $lift / $amplitude ** 2}] [expr {16.0 * $fifth * $lift / $amplitude ** 4}]]
 }
 
 # Fundamental of the model's VGA input stage driven by a sine of the given amplitude,
@@ -395,9 +453,12 @@ proc modelfit::frontend {data_path parameter_path} {
 # Fits of every code from the VGA deck's tables. vga_ac.dat: frequency, frequency again, and
 # the gain of codes 0 to 7, at 100 kHz first and at the IF last. vga_rising.dat and
 # vga_falling.dat, the two halves of the transfer: the swept source, the VGA input, and the
-# output of codes 0 to 7. The pole is the one-pole corner that gives the gain at the IF, so
-# that the model is exact there.
-proc modelfit::vga {ac_path rising_path falling_path ifreq} {
+# output of codes 0 to 7. vga_tran.dat: time, and the input and output of each code in turn,
+# driven by a sine at the IF, with its run in vga_tran.par. The pole is the one-pole corner
+# that gives the gain at the IF, so that the model is exact there. The offset and the limit
+# come from the transfer, and the odd terms from the harmonics at the IF, because the DC
+# transfer overstates the third-order term (note 'Model: the VGA's transfer and its odd terms').
+proc modelfit::vga {ac_path rising_path falling_path tran_path tran_parameter_path ifreq} {
     set ac [signal::read_table $ac_path 10]
     set frequencies [lindex $ac 0]
     if {abs([lindex $frequencies end] - $ifreq) > 1e-6 * $ifreq} {
@@ -410,23 +471,93 @@ proc modelfit::vga {ac_path rising_path falling_path ifreq} {
     set falling [signal::read_table $falling_path 10]
     set dc [lmap up $rising down $falling {concat $up $down}]
     set inputs [lindex $dc 1]
+
+    set run [signal::read_parameters $tran_parameter_path {fif if_level if_settle if_periods}]
+    if {abs([dict get $run fif] - $ifreq) > 1e-6 * $ifreq} {
+        error "$tran_parameter_path drives the VGA at [dict get $run fif] Hz, not at the IF $ifreq Hz"
+    }
+    set tran [signal::read_table $tran_path 17]
+    set times [lindex $tran 0]
+    signal::check_times $times
+    set start [expr {[dict get $run if_settle] / $ifreq}]
+    set periods [dict get $run if_periods]
+    set stop [expr {$start + $periods / $ifreq}]
+    if {[lindex $times end] < $stop * (1.0 - 1e-9)} {
+        error "$tran_path ends at [lindex $times end] s, before the harmonic window ends at $stop s"
+    }
+
     set fits {}
     for {set code 0} {$code < 8} {incr code} {
         set gains [lindex $ac [expr {$code + 2}]]
         set settled [lindex $gains 0]
         set at_if [lindex $gains end]
+        set pole [pole [expr {$at_if / $settled}] $ifreq]
         set shape [transfer $inputs [lindex $dc [expr {$code + 2}]]]
+        set tones [harmonics $times [lindex $tran [expr {2 * $code + 1}]] [lindex $tran [expr {2 * $code + 2}]] $ifreq $pole $start $periods]
+        lassign [odd_terms [dict get $tones amplitude] [dict get $tones third] [dict get $tones fifth]] cubic quintic
+
+        # No servo corner until the VGA has its servo: modelfit::band takes over then.
         dict set fits $code [dict create \
             gain $settled \
             if_gain $at_if \
-            pole [pole [expr {$at_if / $settled}] $ifreq] \
-            cubic [dict get $shape cubic] \
-            quintic [dict get $shape quintic] \
-            limit [dict get $shape limit] \
+            pole $pole \
+            cubic $cubic \
+            quintic $quintic \
+            limit [rising_limit $cubic $quintic [dict get $shape reach]] \
             offset [dict get $shape offset] \
-            slope [dict get $shape slope]]
+            slope [dict get $shape slope] \
+            highpass 0.0 \
+            if_amplitude [dict get $tones amplitude] \
+            third_db [signal::db [expr {abs([dict get $tones third])}] 1.0] \
+            dc_cubic [dict get $shape cubic]]
     }
     return $fits
+}
+
+# OFFSET SERVO
+
+# Mid-band gain, high-pass corner and low-pass pole of a band-pass VGA from the magnitude of an
+# AC sweep that starts below the servo's corner and ends at the IF. The gain is read at the
+# sweep point nearest the middle of the band with both corners taken out, the pole gives the
+# gain at the IF exactly, and the corner is the mean, on a log scale, of the first-order
+# corners that the points on the high-pass skirt give. A response that does not fall below
+# 0.9 of the mid-band gain at the sweep's low end has no corner and fails. Returns a dict of
+# gain, highpass, pole.
+proc modelfit::band {frequencies gains ifreq} {
+    set count [llength $frequencies]
+    if {$count < 4 || [llength $gains] != $count} {
+        error "a sweep of $count points is too short for the servo's corner"
+    }
+    if {abs([lindex $frequencies end] - $ifreq) > 1e-6 * $ifreq} {
+        error "the sweep ends at [lindex $frequencies end] Hz, not at the IF $ifreq Hz"
+    }
+    set gain [tcl::mathfunc::max {*}$gains]
+    set highpass 0.0
+    set pole Inf
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set skirt {}
+        foreach f $frequencies g $gains {
+            set share [expr {$g * hypot(1.0, $f / $pole) / $gain}]
+            if {$share < 0.9 && $share > 0.05 && $f < $ifreq / 10.0} {
+                lappend skirt [expr {log($f * sqrt(1.0 / ($share * $share) - 1.0))}]
+            }
+        }
+        if {[llength $skirt] == 0} {
+            error "the VGA's response does not fall below 0.9 of its mid-band gain down to [format %.3g [lindex $frequencies 0]] Hz: no servo corner"
+        }
+        set highpass [expr {exp([tcl::mathop::+ {*}$skirt] / [llength $skirt])}]
+        set pole [pole [expr {[lindex $gains end] * hypot(1.0, $highpass / $ifreq) / $gain}] $ifreq]
+        set middle [expr {sqrt($highpass * $pole)}]
+        set nearest 0
+        for {set k 1} {$k < $count} {incr k} {
+            if {abs(log([lindex $frequencies $k] / $middle)) < abs(log([lindex $frequencies $nearest] / $middle))} {
+                set nearest $k
+            }
+        }
+        set f [lindex $frequencies $nearest]
+        set gain [expr {[lindex $gains $nearest] * hypot(1.0, $highpass / $f) * hypot(1.0, $f / $pole)}]
+    }
+    return [dict create gain $gain highpass $highpass pole $pole]
 }
 
 # PARAMETER FILE
@@ -438,7 +569,7 @@ proc modelfit::parameters {front vga} {
     foreach name $front_names {
         dict set parameters $name [dict get $front $name]
     }
-    foreach {name key} {vga_gain gain vga_pole pole vga_cubic cubic vga_quintic quintic vga_limit limit vga_offset offset} {
+    foreach {name key} {vga_gain gain vga_pole pole vga_cubic cubic vga_quintic quintic vga_limit limit vga_offset offset vga_highpass highpass} {
         for {set code 0} {$code < 8} {incr code} {
             dict set parameters ${name}_$code [dict get $vga $code $key]
         }
@@ -569,14 +700,16 @@ proc modelfit::check_agreement {first second columns} {
 # The l1 deck at the top code: the transistor chain that the model is compared with.
 proc modelfit::chain {folder header netlist} {
     variable root
-    set body "[decks::body [file join $root benches l1.sp]]\n.param code=7 offset_mv=0"
+    variable window
+    set body "[decks::body [file join $root benches l1.sp]]\n.param code=7 offset_mv=0 nwin=$window"
     decks::simulate $folder l1 "Bloss L1 conversion, the chain that the model is compared with" $header $netlist $body
     return [conversion::figures [file join $folder l1.dat] [file join $folder l1.par]]
 }
 
-proc modelfit::vga_body {level ifreq} {
+# The VGA deck at the rank-2 level, with code 0 driven at the IF as the SFDR rows drive it.
+proc modelfit::vga_body {level ifreq drive} {
     variable root
-    return "[decks::body [file join $root benches model vga.sp]]\n.param vin_cm=[format %.6f $level] fif=[format %.10e $ifreq]"
+    return "[decks::body [file join $root benches model vga.sp]]\n.param vin_cm=[format %.6f $level] fif=[format %.10e $ifreq] if_level=[format %.6e $drive]"
 }
 
 # Run the front end at the top code and the VGA at every code at the corner, under folder, and
@@ -584,15 +717,19 @@ proc modelfit::vga_body {level ifreq} {
 # (the front end's run parameters, those of l1.par).
 proc modelfit::fit_corner {folder header netlist parameter_path} {
     variable root
+    variable sfdr_amplitude
+    variable window
     set front_folder [file join $folder frontend]
-    decks::simulate $front_folder frontend "Bloss front end for the model" $header $netlist [decks::body [file join $root benches model frontend.sp]]
+    decks::simulate $front_folder frontend "Bloss front end for the model" $header $netlist "[decks::body [file join $root benches model frontend.sp]]\n.param nwin=$window"
     set run [signal::read_parameters [file join $front_folder frontend.par] {fclk fin tck tstart nwin}]
     set front [frontend [file join $front_folder frontend.dat] [file join $front_folder frontend.par]]
 
     set ifreq [conversion::alias [dict get $run fin] [dict get $run fclk]]
     set vga_folder [file join $folder vga]
-    decks::simulate $vga_folder vga "Bloss VGA at every code for the model" $header $netlist [vga_body [dict get $front rank2_level] $ifreq]
-    set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_rising.dat] [file join $vga_folder vga_falling.dat] $ifreq]
+    set drive [expr {$sfdr_amplitude * [dict get $front front_gain]}]
+    decks::simulate $vga_folder vga "Bloss VGA at every code for the model" $header $netlist [vga_body [dict get $front rank2_level] $ifreq $drive]
+    set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_rising.dat] [file join $vga_folder vga_falling.dat] \
+        [file join $vga_folder vga_tran.dat] [file join $vga_folder vga_tran.par] $ifreq]
 
     set parameters [parameters $front $vga]
     write_parameters $parameter_path $parameters

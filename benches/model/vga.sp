@@ -1,17 +1,38 @@
-* Bloss VGA at every code, gain, transfer and offset for the model
+* Bloss VGA at every code, gain, transfer, offset and harmonics at the IF for the model
 .param vin_cm=0.8 fif=15.42e6 sweep=0.6 sweep_step=1m
+.param if_level=50m if_settle=1 if_periods=1 if_step=200p
 .csparam fif={fif}
 .csparam sweep={sweep}
 .csparam sweep_step={sweep_step}
+.csparam if_level={if_level}
+.csparam if_settle={if_settle}
+.csparam if_periods={if_periods}
+.csparam if_stop={(if_settle+if_periods)/fif+0.2n}
+.csparam if_step={if_step}
 
 vsup vdd 0 {vdd}
 
 * INPUT
-* One differential source drives all eight copies about the rank-2 level.
-vdm dm 0 dc 0 ac 1
+* One differential source drives all eight copies about the rank-2 level, each through its own
+* gain, so that the transient can drive every code to the same output swing.
+vdm dm 0 dc 0 ac 1 sin(0 1 {fif})
 vcm cm 0 {vin_cm}
-esp sp cm dm 0 0.5
-esn sn cm dm 0 -0.5
+esp0 sp0 cm dm 0 0.5
+esn0 sn0 cm dm 0 -0.5
+esp1 sp1 cm dm 0 0.5
+esn1 sn1 cm dm 0 -0.5
+esp2 sp2 cm dm 0 0.5
+esn2 sn2 cm dm 0 -0.5
+esp3 sp3 cm dm 0 0.5
+esn3 sn3 cm dm 0 -0.5
+esp4 sp4 cm dm 0 0.5
+esn4 sn4 cm dm 0 -0.5
+esp5 sp5 cm dm 0 0.5
+esn5 sn5 cm dm 0 -0.5
+esp6 sp6 cm dm 0 0.5
+esn6 sn6 cm dm 0 -0.5
+esp7 sp7 cm dm 0 0.5
+esn7 sn7 cm dm 0 -0.5
 
 * One VGA with its own bias, driven as rank 2 drives it (a held 1 pF with about 1 kOhm
 * behind it) and loaded by 0.5 pF a side.
@@ -30,14 +51,14 @@ xvga vdd 0 inp inn outp outn g2 g1 g0 ivga bloss_vga
 
 * CODES
 * Static code pins tied to the rails, g2 the most significant bit
-xcode0 vdd sp sn o0p o0n 0 0 0 vga_stage
-xcode1 vdd sp sn o1p o1n 0 0 vdd vga_stage
-xcode2 vdd sp sn o2p o2n 0 vdd 0 vga_stage
-xcode3 vdd sp sn o3p o3n 0 vdd vdd vga_stage
-xcode4 vdd sp sn o4p o4n vdd 0 0 vga_stage
-xcode5 vdd sp sn o5p o5n vdd 0 vdd vga_stage
-xcode6 vdd sp sn o6p o6n vdd vdd 0 vga_stage
-xcode7 vdd sp sn o7p o7n vdd vdd vdd vga_stage
+xcode0 vdd sp0 sn0 o0p o0n 0 0 0 vga_stage
+xcode1 vdd sp1 sn1 o1p o1n 0 0 vdd vga_stage
+xcode2 vdd sp2 sn2 o2p o2n 0 vdd 0 vga_stage
+xcode3 vdd sp3 sn3 o3p o3n 0 vdd vdd vga_stage
+xcode4 vdd sp4 sn4 o4p o4n vdd 0 0 vga_stage
+xcode5 vdd sp5 sn5 o5p o5n vdd 0 vdd vga_stage
+xcode6 vdd sp6 sn6 o6p o6n vdd vdd 0 vga_stage
+xcode7 vdd sp7 sn7 o7p o7n vdd vdd vdd vga_stage
 
 .control
 set wr_singlescale
@@ -56,9 +77,59 @@ let g7 = mag((v(o7p)-v(o7n))/(v(xcode7.inp)-v(xcode7.inn)))
 let hz = mag(frequency)
 wrdata vga_ac.dat hz g0 g1 g2 g3 g4 g5 g6 g7
 
+* HARMONICS
+* A sine at the IF, code 0 at if_level and every other code at the input that gives code 0's
+* settled output, so that each code is read at the swing where the chain uses it.
+let level = $&if_level
+let swing = level*g0[0]
+alter @esp0[gain] = 0.5*level
+alter @esn0[gain] = -0.5*level
+let drive = swing/g1[0]
+alter @esp1[gain] = 0.5*drive
+alter @esn1[gain] = -0.5*drive
+let drive = swing/g2[0]
+alter @esp2[gain] = 0.5*drive
+alter @esn2[gain] = -0.5*drive
+let drive = swing/g3[0]
+alter @esp3[gain] = 0.5*drive
+alter @esn3[gain] = -0.5*drive
+let drive = swing/g4[0]
+alter @esp4[gain] = 0.5*drive
+alter @esn4[gain] = -0.5*drive
+let drive = swing/g5[0]
+alter @esp5[gain] = 0.5*drive
+alter @esn5[gain] = -0.5*drive
+let drive = swing/g6[0]
+alter @esp6[gain] = 0.5*drive
+alter @esn6[gain] = -0.5*drive
+let drive = swing/g7[0]
+alter @esp7[gain] = 0.5*drive
+alter @esn7[gain] = -0.5*drive
+tran $&if_step $&if_stop 0 $&if_step
+linearize v(xcode0.inp) v(xcode0.inn) v(o0p) v(o0n) v(xcode1.inp) v(xcode1.inn) v(o1p) v(o1n) v(xcode2.inp) v(xcode2.inn) v(o2p) v(o2n) v(xcode3.inp) v(xcode3.inn) v(o3p) v(o3n) v(xcode4.inp) v(xcode4.inn) v(o4p) v(o4n) v(xcode5.inp) v(xcode5.inn) v(o5p) v(o5n) v(xcode6.inp) v(xcode6.inn) v(o6p) v(o6n) v(xcode7.inp) v(xcode7.inn) v(o7p) v(o7n)
+wrdata vga_tran.dat v(xcode0.inp)-v(xcode0.inn) v(o0p)-v(o0n) v(xcode1.inp)-v(xcode1.inn) v(o1p)-v(o1n) v(xcode2.inp)-v(xcode2.inn) v(o2p)-v(o2n) v(xcode3.inp)-v(xcode3.inn) v(o3p)-v(o3n) v(xcode4.inp)-v(xcode4.inn) v(o4p)-v(o4n) v(xcode5.inp)-v(xcode5.inn) v(o5p)-v(o5n) v(xcode6.inp)-v(xcode6.inn) v(o6p)-v(o6n) v(xcode7.inp)-v(xcode7.inn) v(o7p)-v(o7n)
+print fif if_level if_settle if_periods > vga_tran.par
+
 * TRANSFER
 * Two sweeps out from zero input, because at ss_cold the operating point at the far end of
 * one sweep across did not converge without the transient fallback.
+* The sources are set back to unit gain first.
+alter @esp0[gain] = 0.5
+alter @esn0[gain] = -0.5
+alter @esp1[gain] = 0.5
+alter @esn1[gain] = -0.5
+alter @esp2[gain] = 0.5
+alter @esn2[gain] = -0.5
+alter @esp3[gain] = 0.5
+alter @esn3[gain] = -0.5
+alter @esp4[gain] = 0.5
+alter @esn4[gain] = -0.5
+alter @esp5[gain] = 0.5
+alter @esn5[gain] = -0.5
+alter @esp6[gain] = 0.5
+alter @esn6[gain] = -0.5
+alter @esp7[gain] = 0.5
+alter @esn7[gain] = -0.5
 dc vdm 0 $&sweep $&sweep_step
 wrdata vga_rising.dat v(xcode0.inp)-v(xcode0.inn) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) v(o4p)-v(o4n) v(o5p)-v(o5n) v(o6p)-v(o6n) v(o7p)-v(o7n)
 dc vdm 0 -$&sweep -$&sweep_step

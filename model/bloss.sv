@@ -26,6 +26,7 @@ module bloss (
     real vga_quintic[8];   // 1/V^4
     real vga_limit[8];     // V, input beyond which the output is flat
     real vga_offset[8];    // V
+    real vga_highpass[8];  // Hz, the servo's corner, 0 without a servo
 
     // RUN CONDITIONS
     real jitter;           // rms, s
@@ -38,6 +39,8 @@ module bloss (
     real update_time;
     real start_level;
     real target;
+    real servo_start;      // the servo's low-pass of the output at update_time
+    bit settled;           // set at the first rank-2 step
 
     // $realtime is copied before any arithmetic, because Verilator 5.046 rounds it to whole
     // units inside a product.
@@ -90,13 +93,31 @@ module bloss (
         return clipped * (1.0 + clipped * clipped * (vga_cubic[code] + clipped * clipped * vga_quintic[code]));
     endfunction
 
-    function automatic real vga(input real t);
+    // The output stage heads for target with the VGA pole.
+    function automatic real stage(input real t);
         return target + (start_level - target) * $exp(-2.0 * PI * vga_pole[code] * (t - update_time));
+    endfunction
+
+    // OFFSET SERVO
+    // A first-order high-pass is the stage less its own low-pass at the corner. The low-pass of
+    // the stage's exponential is solved in closed form, so that it needs no time step.
+    function automatic real servo(input real t);
+        real elapsed;
+        real share;
+        if (vga_highpass[code] == 0.0) return 0.0;
+        elapsed = t - update_time;
+        share = vga_highpass[code] / (vga_highpass[code] - vga_pole[code]);
+        return target + (start_level - target) * share * $exp(-2.0 * PI * vga_pole[code] * elapsed)
+            + (servo_start - target - (start_level - target) * share) * $exp(-2.0 * PI * vga_highpass[code] * elapsed);
+    endfunction
+
+    function automatic real vga(input real t);
+        return stage(t) - servo(t);
     endfunction
 
     // PARAMETERS
     localparam integer FRONT = 7;
-    localparam integer COUNT = FRONT + 6 * 8;
+    localparam integer COUNT = FRONT + 7 * 8;
 
     function automatic string parameter_name(input integer slot);
         string prefix;
@@ -116,7 +137,8 @@ module bloss (
             2: prefix = "vga_cubic";
             3: prefix = "vga_quintic";
             4: prefix = "vga_limit";
-            default: prefix = "vga_offset";
+            5: prefix = "vga_offset";
+            default: prefix = "vga_highpass";
         endcase
         return $sformatf("%s_%0d", prefix, (slot - FRONT) % 8);
     endfunction
@@ -167,10 +189,12 @@ module bloss (
             vga_quintic[k] = values[FRONT + 24 + k];
             vga_limit[k] = values[FRONT + 32 + k];
             vga_offset[k] = values[FRONT + 40 + k];
+            vga_highpass[k] = values[FRONT + 48 + k];
         end
         if (track_pole <= 0.0) $fatal(1, "%s: track_pole must be positive", path);
         for (k = 0; k < 8; k++) begin
             if (vga_pole[k] <= 0.0 || vga_limit[k] <= 0.0) $fatal(1, "%s: code %0d needs a positive pole and limit", path, k);
+            if (vga_highpass[k] < 0.0 || vga_highpass[k] >= vga_pole[k]) $fatal(1, "%s: code %0d needs a high-pass corner from 0 to below its pole", path, k);
         end
     endtask
 
@@ -187,6 +211,8 @@ module bloss (
         update_time = 0.0;
         start_level = 0.0;
         target = 0.0;
+        servo_start = 0.0;
+        settled = 0;
         rf_in = 0.0;
         if_out = 0.0;
     end
@@ -210,8 +236,18 @@ module bloss (
             if (sample_time + transfer_delay <= edge_time) $fatal(1, "the rank-2 step falls before the clock edge");
             #((sample_time + transfer_delay - edge_time) * 1e9);
 
+            // The servo starts settled on the output at rest, as the transistor benches start
+            // from an operating point that solves it.
+            if (!settled) begin
+                target = vga_gain[code] * compress(rank2_offset) + vga_offset[code];
+                start_level = target;
+                servo_start = target;
+                settled = 1;
+            end
+
             // Rank 2 copies the held sample, and the VGA output heads for its new level.
-            start_level = vga(sample_time + transfer_delay);
+            servo_start = servo(sample_time + transfer_delay);
+            start_level = stage(sample_time + transfer_delay);
             update_time = sample_time + transfer_delay;
             target = vga_gain[code] * compress(rank2_gain * hold_gain * held + rank2_offset) + vga_offset[code];
         end

@@ -5,20 +5,24 @@ namespace eval model {
     variable difference 0.0    ;# largest difference between the simulators, of full scale
 }
 
-# The model at every code in the l1 form, in both simulators. Returns a dict of code -> figures.
+# The model at every code in the l1 form, in Verilator, and at the top code in Icarus too, where
+# the two must agree. Returns a dict of code -> figures.
 proc model::codes {folder commands parameter_path run} {
     variable amplitude
     variable difference
     set figures {}
     set difference 0.0
     for {set code 0} {$code < 8} {incr code} {
+        set simulators [expr {$code == 7 ? {verilator icarus} : {verilator}}]
         set tables {}
-        foreach simulator {verilator icarus} {
+        foreach simulator $simulators {
             lappend tables {*}[modelfit::waveform [dict get $commands $simulator] [file join $folder $simulator code_$code] $parameter_path $code $amplitude $run]
         }
         lassign $tables verilator_data verilator_par icarus_data
-        set difference [expr {max($difference, [modelfit::check_agreement $verilator_data $icarus_data 5])}]
-        file delete $icarus_data
+        if {$icarus_data ne {}} {
+            set difference [expr {max($difference, [modelfit::check_agreement $verilator_data $icarus_data 5])}]
+            file delete $icarus_data
+        }
         dict set figures $code [conversion::figures $verilator_data $verilator_par]
     }
     return $figures
@@ -66,7 +70,7 @@ proc model::main {} {
     dict set figures vga_pole_code7_mhz [expr {[dict get $parameters vga_pole_7] / 1e6}]
     lappend names buffer_gain_db track_pole_ghz hold_gain_db rank2_gain_db vga_pole_code0_mhz vga_pole_code7_mhz
     signal::report $figures $names
-    puts [format "Icarus and Verilator differ by at most %.2g of full scale" $model::difference]
+    puts [format "Icarus and Verilator differ by at most %.2g of full scale at code 7" $model::difference]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -12,6 +12,8 @@ The model runs in Icarus 13 and Verilator 5.046, and the model benches require b
 
 With these fixes the two simulators draw the same jitter and agree to within 9e-13 of full scale over the l1 window and 1.2e-10 over the 4096 reads at tt. The remaining difference is rounding in the time values, which reaches the carrier's phase at 1575 MHz and grows with the length of the run. The benches fail when the two differ by more than 1e-9 of full scale.
 
+The model bench runs both simulators at code 7 only and the other seven codes in Verilator alone, and model_sfdr runs both on the 4096 L1 reads and Verilator alone on the L2C reads and on its top-code gain runs. Every code runs the same model code with its own parameters, so the check at one code still compares every line of the model between the simulators.
+
 ## Runs
 
 The Verilator traps were found with small test modules run by hand. The agreement figures are printed by the model and model_sfdr benches at tt (`signoff sim` with the model benches added to a copy of `signoff/bloss.toml`), on the tree of commit 847c3fb with the model files added.

@@ -3,7 +3,7 @@ SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs model-l2c
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -112,3 +112,16 @@ budget-runs: layout
 
 budget:
 	tclsh budget/budget.tcl budget/bloss.params
+
+# The model's L2C top-code gain against the transistors' at every corner, extracted, not run by
+# CI. The l1 runs at the L2C carrier miss the L1 rows, so both statuses are ignored and the
+# record fails on a missing figure instead.
+MODEL_L2C := build/model_l2c
+model-l2c: model-l2c-tt model-l2c-ss_cold model-l2c-ss_hot model-l2c-ff_cold model-l2c-ff_hot
+	tclsh benches/model/l2c.tcl $(MODEL_L2C) doc/runs/model-l2c.md
+
+model-l2c-%: layout
+	@mkdir -p $(MODEL_L2C)
+	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches model) > $(MODEL_L2C)/$*.tree
+	-$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $* --out $(MODEL_L2C)/$*/model_sfdr
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=7 --at offset_mv=0 --at vdd=$(VDD_$*) --at fin=1227.6e6 --at ctank=7.8p --out $(MODEL_L2C)/$*/l1

@@ -2,9 +2,11 @@
 
 The real-number model in `model/bloss.sv` reads its parameters from one file, `model.par`, which the model benches write in their run folder at each corner. Two block runs feed it:
 - the front end (`benches/model/frontend.sp`): bias, buffer, track-and-hold and phase generator with the chain's wire estimates and the l1 stimulus at the top code, rank 2 loaded by 0.2 pF a side for the VGA's input pair and by the VGA's bias diode,
-- the VGA alone at all eight codes in one deck (`benches/model/vga.sp`), each copy with its own bias, driven through 1 kOhm and 1 pF at the rank-2 level of the front-end run. One AC run gives the settled gain and the gain at the IF, and two DC sweeps out from zero give the transfer curves.
+- the VGA alone at all eight codes in one deck (`benches/model/vga.sp`), each copy with its own bias, driven through 1 kOhm and 1 pF at the rank-2 level of the front-end run. One AC run gives the settled gain and the gain at the IF, a transient of two IF periods gives the harmonics at the IF, and two DC sweeps out from zero give the transfer curves.
 
-The model bench then runs the transistor chain (the l1 deck at code 7) on its own, as the reference for the agreement figure. The first cut fitted the front end from that chain run itself, which made the model's path to the VGA input exact by construction, so the agreement tested only the VGA fit and the hold. The front end now has its own run, and the agreement covers the whole model.
+The model bench then runs the transistor chain (the l1 deck at code 7) on its own, as the reference for the agreement figure. The front-end and chain runs cover 8 clock periods after 6 of settling (`doc/runs/model-cost.md`). The first cut fitted the front end from the chain run itself, which made the model's path to the VGA input exact by construction, so the agreement tested only the VGA fit and the hold. The front end now has its own run, and the agreement covers the whole model.
+
+model_sfdr fits the model in the same way and runs no transistor chain, so the model's own top-code gain row (model_gain) and its planted fault are on that bench.
 
 | Parameter | Fitted from | tt |
 |---|---|---|
@@ -15,8 +17,10 @@ The model bench then runs the transistor chain (the l1 deck at code 7) on its ow
 | rank2_offset | mean of the rank-2 reads | 0.29 mV |
 | sample_delay, transfer_delay | p1 falling after the clock falls, p2b falling after p1 falls | 0.28 ns, 0.69 ns |
 | vga_gain, vga_pole | settled gain at 100 kHz, and the one-pole corner that gives the gain at 15.42 MHz | 31.9, 61.4 MHz at code 7 |
-| vga_cubic, vga_quintic, vga_limit | odd part of the transfer, fitted up to 1.5 dB of compression (note 'Model: range of the VGA transfer fit') | |
+| vga_cubic, vga_quintic | third and fifth harmonics of the transient at the IF, with the code's pole and excess phase taken out (note 'Model: the VGA's transfer and its odd terms') | |
+| vga_limit | input of 1.5 dB compression of the DC transfer, cut back to where the stage stops rising | |
 | vga_offset | transfer at zero input | |
+| vga_highpass | the offset servo's corner, 0 Hz until the VGA has its servo (note 'Model: the offset servo's high-pass') | |
 
 Every gain is referred to rfp minus rfn over the whole window of the front-end run, as the l1 gain is, and every tone is fitted on a uniform 10 ps grid. The tt column is from the first cut's fit on the chain run.
 
@@ -36,24 +40,31 @@ The buffer gain is now taken in hold, where the buffer drives no C1, and the tra
 
 | Corner | Model, top code | Transistors (chain) | Error | Model offset | Chain offset |
 |---|---|---|---|---|---|
-| tt | 26.890 dB | 26.828 dB | 0.062 dB | 9.15 mV | 9.28 mV |
-| ss_cold | 25.690 dB | 25.598 dB | 0.092 dB | 7.56 mV | 7.73 mV |
-| ss_hot | 26.186 dB | 26.117 dB | 0.069 dB | 7.83 mV | 7.95 mV |
-| ff_cold | 26.997 dB | 26.963 dB | 0.034 dB | 10.12 mV | 10.31 mV |
-| ff_hot | 27.501 dB | 27.473 dB | 0.028 dB | 10.70 mV | 10.92 mV |
+| tt | 26.874 dB | 26.827 dB | 0.046 dB | 9.08 mV | 9.34 mV |
+| ss_cold | 25.658 dB | 25.599 dB | 0.059 dB | 7.56 mV | 7.83 mV |
+| ss_hot | 26.188 dB | 26.115 dB | 0.072 dB | 7.88 mV | 7.97 mV |
+| ff_cold | 26.976 dB | 26.962 dB | 0.014 dB | 10.05 mV | 10.30 mV |
+| ff_hot | 27.490 dB | 27.475 dB | 0.015 dB | 10.67 mV | 10.89 mV |
 
-| Corner | buffer_gain | track_pole | hold_gain | rank2_gain | VGA pole, code 7 |
+| Corner | buffer_gain | track_pole | hold_gain | rank2_gain | VGA pole, code 7 | c3, code 0 | c3, code 7 |
+|---|---|---|---|---|---|---|---|
+| tt | -1.50 dB | 4.92 GHz | +0.38 dB | -0.42 dB | 61.4 MHz | -0.68 per V^2 | -33.7 per V^2 |
+| ss_cold | -1.47 dB | 2.24 GHz | +1.39 dB | -0.46 dB | 54.7 MHz | -1.46 per V^2 | -37.1 per V^2 |
+| ss_hot | -1.65 dB | 3.51 GHz | +0.53 dB | -0.51 dB | 54.9 MHz | +0.37 per V^2 | -48.8 per V^2 |
+| ff_cold | -1.38 dB | 6.00 GHz | +0.31 dB | -0.41 dB | 69.0 MHz | -1.15 per V^2 | -26.8 per V^2 |
+| ff_hot | -1.54 dB | 6.84 GHz | +0.27 dB | -0.43 dB | 68.1 MHz | -0.27 per V^2 | -39.0 per V^2 |
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tt | -1.50 dB | 4.92 GHz | +0.38 dB | -0.42 dB | 61.4 MHz |
-| ss_cold | -1.47 dB | 2.24 GHz | +1.39 dB | -0.46 dB | 54.7 MHz |
-| ss_hot | -1.65 dB | 3.51 GHz | +0.53 dB | -0.51 dB | 54.9 MHz |
-| ff_cold | -1.38 dB | 6.00 GHz | +0.31 dB | -0.41 dB | 69.0 MHz |
-| ff_hot | -1.54 dB | 6.84 GHz | +0.27 dB | -0.43 dB | 68.1 MHz |
+| Model SFDR at L1, 4096 reads (stretch, at least 50 dB) | 57.67 dB | 53.84 dB | 57.76 dB | 54.29 dB | 58.32 dB |
+| Model top-code gain, model_sfdr (model_gain, at least 24 dB) | 26.87 dB | 25.66 dB | 26.19 dB | 26.98 dB | 27.49 dB |
 
-At ss_cold the split is the least physical: the track pole falls to 2.24 GHz and the held level stands 1.4 dB above the tracked one. Only the product of the four front-end gains reaches the model's output, and the error there is the largest, 0.09 dB. The front end without the VGA gives each front-end gain within 0.003 dB of its fit inside the chain run at tt, so the 0.2 pF that stands for the VGA's input moves nothing that the agreement can see.
+At ss_cold the split is the least physical: the track pole falls to 2.24 GHz and the held level stands 1.4 dB above the tracked one. Only the product of the four front-end gains reaches the model's output. The front end without the VGA gives each front-end gain within 0.003 dB of its fit inside the chain run at tt, so the 0.2 pF that stands for the VGA's input moves nothing that the agreement can see. With the odd terms from the IF, the model's SFDR meets the stretch row at every corner, where with the DC curve it gave 47.1 dB at ss_cold (note 'Model: the VGA's transfer and its odd terms').
 
-The model's 1 dB compression point comes from its own VGA stage, referred to rfp minus rfn. At code 0 the VGA at ss_hot and ff_hot does not compress by 1.5 dB within the 0.6 V sweep, so the model holds the input at the end of the sweep, and the printed point (787 and 831 mV) is a lower bound of what the VGA alone would give. The model leaves out the compression of the buffer and the track-and-hold.
+The model's 1 dB compression point comes from its own VGA stage, referred to rfp minus rfn. Its cubic term is fitted at the level of the SFDR rows and its limit is where the DC curve is 1.5 dB compressed, so the point is an extrapolation beyond the fitted level. At ss_hot the third harmonic of code 0 has a small in-phase part of the expanding sign, so the model compresses there only at its limit (1575 mV). The model leaves out the compression of the buffer and the track-and-hold.
+
+With the VGA's loads at half length (the planted fault of model_gain), model_sfdr gives a top-code gain of 20.96 dB at ss_cold, under the row's 24 dB.
 
 ## Runs
 
-The tables above come from the model bench in the release run (`signoff run --release signoff/bloss.toml`) on commit 671ea3d. The first cut's figures, with the front end fitted from the chain run, came from `signoff sim` of the model bench at each corner on the tree of commit 847c3fb with the model files added, and agreed within 0.10 dB.
+The tables come from `signoff sim signoff/bloss.toml model --corner CORNER` and `signoff sim signoff/bloss.toml model_sfdr --corner CORNER` (the latter inside `make model-l2c`) on commit 707ed30, track-and-hold extracted, other blocks schematic. The fault's figure comes from `signoff sim signoff/bloss.toml model_sfdr --corner ss_cold` on a copy of 707ed30 with `tests/faults/vga_load_length.patch` applied. The first cut's figures, with the front end fitted from the chain run, came from `signoff sim` of the model bench at each corner on the tree of commit 847c3fb with the model files added, and agreed within 0.10 dB. The release run on 671ea3d, with the odd terms from the DC curve and windows of 16 periods, agreed within 0.09 dB.

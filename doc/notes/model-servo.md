@@ -17,4 +17,12 @@ On synthetic data (`tests/model.test`): a band-pass VGA of gain 30 with a 60 MHz
 
 ## State
 
-The servo branch has no servo commit in `circuits/bloss_vga.spice` yet (`git log servo -- circuits/bloss_vga.spice` on this branch shows only 133d231 and earlier). The fit is therefore not called at the corners: the VGA deck has no sweep from 1 kHz, and the benches write a corner of 0 Hz for every code, which is exactly the VGA of this tree. When the servo lands, the VGA deck gets an `ac dec` sweep from 1 kHz to the IF, `modelfit::vga` takes gain, pole and corner from `modelfit::band` in place of the 100 kHz and IF points, and a VGA without a corner then stops the model benches.
+The fit is not called at the corners on this branch, so the benches write a corner of 0 Hz for every code, which is the VGA of this tree. The servo landed on the servo branch (5f1a662) during this work, and we merged it and fitted it for real, then took the merge back out, because the VGA deck did not converge at ss_cold with the servo.
+
+What the merged tree needed, and what it gave:
+- The VGA deck swept the AC from 1 kHz to 10 MHz at ten points a decade beside its IF point, and `modelfit::vga` took each code's gain, corner and pole from `modelfit::band`. The 100 kHz point lies on the servo's skirt (-0.8 dB at tt), so the gain can no longer come from it.
+- The servo nulls the DC transfer, so each copy's integrator output (vint) was held at its operating point for the DC sweeps and the transient, through a resistor of 1 TOhm for the AC runs and 1 Ohm otherwise.
+- At tt the fit gave corners of 47.0 kHz at code 0 and 46.4 kHz at code 7, the pole at code 7 fell from 61.4 to 49.3 MHz, and the model agreed with the transistor chain within 0.030 dB (26.678 against 26.648 dB). model_sfdr gave 58.1 dB of SFDR at L1 and 59.8 dB at L2C.
+- At ss_cold the falling DC sweep fell back to a transient operating point with the servos held, whether it ran after the transient or first, after a fresh operating point at zero input, or after a sweep back to zero. The rising sweep converged.
+
+The next step is one rising sweep with the servos held, the falling half taken as the odd mirror about the output at zero input (the model's stage has no even terms), and a check at every corner. The servo's own corner row is on the servo branch. These runs were `signoff sim signoff/bloss.toml model --corner tt` and `model_sfdr --corner tt` on the merged tree (19e1ebc with servo at 6988dac merged), and hand runs of the VGA deck with that run's ss_cold header and netlist.

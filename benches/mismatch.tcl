@@ -4,6 +4,7 @@ source [file join [file dirname [info script]] lib decks.tcl]
 namespace eval mismatch {
     variable benches [file dirname [file normalize [info script]]]
     variable record {.param code=7 nsettle=6 nwin=8}
+    variable servo_gain 100.0   ;# least DC loop gain of the offset servo, the bound of servo_dc_gain
 }
 
 # The typical header of a mismatch sample: the kit's _mismatch sections and the seed taken out,
@@ -48,12 +49,22 @@ proc mismatch::main {} {
     set nominal_header [nominal_header $header]
     set sample [simulate [file join $folder sample] $header $netlist]
     set nominal [simulate [file join $folder nominal] $nominal_header $netlist]
+
+    # OUTPUT OFFSET
+    # The servo settles in the operating point, on the chain's offset with C1 at the buffer's
+    # level. The clocked window adds the sampling offsets, which the servo has no time to follow
+    # in a short record. In steady state its DC loop gain divides them.
+    variable servo_gain
+    set start [dict get $sample output_start_mv]
+    set clocked [dict get $sample output_offset_mv]
     set figures [dict create \
         gain_dev_db [expr {[dict get $sample gain_db] - [dict get $nominal gain_db]}] \
         gain_sample_db [dict get $sample gain_db] \
         gain_nominal_db [dict get $nominal gain_db] \
-        output_offset_mv [dict get $sample output_offset_mv]]
-    signal::report $figures {gain_dev_db gain_sample_db gain_nominal_db output_offset_mv}
+        output_offset_mv [expr {$start + ($clocked - $start) / $servo_gain}] \
+        output_offset_start_mv $start \
+        output_offset_clocked_mv $clocked]
+    signal::report $figures {gain_dev_db gain_sample_db gain_nominal_db output_offset_mv output_offset_start_mv output_offset_clocked_mv}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

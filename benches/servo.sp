@@ -119,6 +119,9 @@ while crossing <= -360
 end
 let pm = 180 + crossing
 let unity_khz = real(unity)/1000
+* The loop gain at 1 Hz bounds what is left of a slow offset change, such as the sampling
+* offsets that the clocked chain adds to the operating point's.
+let dc_gain = db(tmag[0])
 
 * IF RESPONSE
 * The corner is searched downwards from the midband at 1 MHz.
@@ -145,6 +148,7 @@ let highpass = hp/1000
 
 echo "phase_margin_deg = $&pm"
 echo "unity_khz = $&unity_khz"
+echo "dc_loop_gain_db = $&dc_gain"
 echo "highpass_khz = $&highpass"
 echo "servo_vint_v = $servo_vint"
 echo "servo_tail_headroom_mv = $servo_tail"

@@ -173,7 +173,7 @@ test parameters-3 {a parameter file that names one parameter twice fails} -body 
 
 # Input 10 mV peak at rfp - rfn, sampled on the clock's falling edge, held with gain 20 and a
 # 2.6 ns pole. The reads see 20 (26.02 dB); the continuous IF loses the hold's sinc and the pole.
-proc l1_case {path gain {swap 0}} {
+proc l1_case {path gain {swap 0} {start 0.0}} {
     set fclk 60e6
     set fin 1575.42e6
     set tck 1e-9
@@ -185,6 +185,8 @@ proc l1_case {path gain {swap 0}} {
     set rfn [synthetic::tone -0.005 $fin 0 0.8 $times]
     set ifp [lmap v $output {expr {0.45 + $v / 2}}]
     set ifn [lmap v $output {expr {0.45 - $v / 2}}]
+    lset ifp 0 [expr {[lindex $ifp 0] + $start / 2}]
+    lset ifn 0 [expr {[lindex $ifn 0] - $start / 2}]
     if {$swap} {
         lassign [list $ifn $ifp] ifp ifn
     }
@@ -223,6 +225,16 @@ test l1-3 {swapped outputs give the same gain} -setup {
     set figures [conversion::figures [file join $scratch swapped.dat] [file join $scratch swapped.par]]
     near [dict get $figures gain_db] $expected_held 0.05
 } -result 1
+
+test l1-5 {the output at the first point is the operating point's, with its sign} -setup {
+    l1_case [file join $scratch start] 20 0 0.007
+    l1_case [file join $scratch start_swapped] 20 1 0.007
+} -body {
+    set first [conversion::figures [file join $scratch start.dat] [file join $scratch start.par]]
+    set second [conversion::figures [file join $scratch start_swapped.dat] [file join $scratch start_swapped.par]]
+    list [near [dict get $first output_start_mv] 7.0 1e-6] [near [dict get $second output_start_mv] -7.0 1e-6] \
+        [near [dict get $first gain_db] $expected_held 0.05]
+} -result {1 1 1}
 
 test l1-4 {a record that stops before the window ends fails} -setup {
     l1_case [file join $scratch cut] 20

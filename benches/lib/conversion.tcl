@@ -29,7 +29,8 @@ proc conversion::reads {times output tck rate start count} {
 }
 
 # Figures of one l1-type run: a dict of gain_db, gain_read_db, if_mhz, input_mv,
-# output_offset_mv, rf_drift_pct.
+# output_offset_mv, output_start_mv, rf_drift_pct. output_start_mv is the differential output at
+# the first point of the record, the operating point before the clock runs.
 # Columns of the data: time, rfp, rfn, ifp, ifn.
 proc conversion::figures {data_path parameter_path} {
     variable fit_step
@@ -96,6 +97,7 @@ proc conversion::figures {data_path parameter_path} {
         if_mhz [expr {$measured / 1e6}] \
         input_mv [expr {$amplitude_in * 1e3}] \
         output_offset_mv [expr {[dict get $fit dc] * 1e3}] \
+        output_start_mv [expr {([lindex $ifp 0] - [lindex $ifn 0]) * 1e3}] \
         rf_drift_pct [expr {100.0 * ($amplitude_late - $amplitude_early) / $amplitude_in}]]
 }
 

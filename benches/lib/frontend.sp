@@ -29,6 +29,8 @@ cln ifn 0 0.5p
 
 xdut rfp rfn clk g2 g1 g0 ifp ifn vdd 0 bloss
 
-* C1 holds at the operating point, with nothing but leakage to set it, so the transient
-* starts from a held level near the buffer output.
-.ic v(xdut.xth.c1p)=0.3 v(xdut.xth.c1n)=0.3
+* C1 holds at the operating point, so a tie gives it the buffer's output with its offset. The
+* VGA's offset servo then settles on the chain's own offset, as it has after the clock has run
+* for a few tens of microseconds. The tie moves a held sample by under 1 uV in a period.
+rtie_p xdut.bp xdut.xth.c1p 1g noisy=0
+rtie_n xdut.bn xdut.xth.c1n 1g noisy=0

@@ -123,10 +123,24 @@ wrdata noise_c2.dat onoise_spectrum
 
 * VGA NOISE AT THE IF
 * A one-point noise sweep leaves no integrated plot, so each runs on two points.
-noise v(ifp,ifn) vsp lin 2 $&fif $&fif2
+noise v(ifp,ifn) vsp lin 2 $&fif $&fif2 1
 setplot previous
 let vga_total = onoise_spectrum[0]
 echo "vga_total $&vga_total" >> noise.par
+
+* OFFSET SERVO'S SHARE
+* The per-device densities of the last noise run, summed over the servo's noisy devices
+let servo_power = onoise_n.xdut.xvga.xservo_src_p.nsg13_lv_pmos^2 + onoise_n.xdut.xvga.xservo_src_n.nsg13_lv_pmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_follow_p.nsg13_lv_pmos^2 + onoise_n.xdut.xvga.xservo_follow_n.nsg13_lv_pmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_pair_p.nsg13_lv_nmos^2 + onoise_n.xdut.xvga.xservo_pair_n.nsg13_lv_nmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_tail.nsg13_lv_nmos^2 + onoise_n.xdut.xvga.xservo_diode.nsg13_lv_pmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_mirror.nsg13_lv_pmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_ref_top.nr1^2 + onoise_n.xdut.xvga.xservo_ref_bottom.nr1^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_inj_p.nsg13_lv_nmos^2 + onoise_n.xdut.xvga.xservo_inj_n.nsg13_lv_nmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_deg_p.nr1^2 + onoise_n.xdut.xvga.xservo_deg_n.nr1^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos^2
+let servo_total = sqrt(servo_power[0])
+echo "servo_total $&servo_total" >> noise.par
 noise v(xdut.tp,xdut.tn) vsp lin 2 $&fif $&fif2
 setplot previous
 let vga_input = onoise_spectrum[0]

@@ -28,7 +28,7 @@ proc write_curve {path frequencies values} {
 # response, rank 2 and the VGA silent unless asked, unit gains.
 proc noise_case {folder args} {
     set options [dict merge {density 4e-18 pole 4.5e9 fmax 60e9 c1 0.75e-12 c2 1e-12 kelvin 378.15
-        g1 1.0 rank2 0.0 vga 0.0 valid 1 shift 0.0} $args]
+        g1 1.0 rank2 0.0 vga 0.0 servo 0.0 valid 1 shift 0.0} $args]
     dict with options {}
     file mkdir $folder
     set fif 15.42e6
@@ -52,7 +52,7 @@ proc noise_case {folder args} {
     write_curve [file join $folder noise_c1.dat] $frequencies [lmap f $frequencies {expr {1e-9}}]
     write_curve [file join $folder noise_c2.dat] $frequencies [lmap f $frequencies {expr {sqrt(1e-18 + $rank2 / (1.0 + ($f / 1e9) ** 2))}}]
     set channel [open [file join $folder noise.par] w]
-    puts $channel "kelvin $kelvin g1 $g1 g2 1.0 gvga 10.0 fif $fif fclk $fclk vga_total [expr {10.0 * sqrt(1e-18 + $vga)}] vga_input 1e-9 c1 $c1 c2 $c2 valid $valid"
+    puts $channel "kelvin $kelvin g1 $g1 g2 1.0 gvga 10.0 fif $fif fclk $fclk vga_total [expr {10.0 * sqrt(1e-18 + $vga)}] vga_input 1e-9 servo_total [expr {10.0 * sqrt($servo)}] c1 $c1 c2 $c2 valid $valid"
     close $channel
 }
 
@@ -101,6 +101,24 @@ test vga-1 {VGA noise is referred to its input through the hold's sinc} -setup {
     set x [expr {acos(-1.0) * 15.42e6 / 60e6}]
     near [dict get [folding::figures [file join $scratch vga]] vga_nv] [expr {5.0 * $x / sin($x)}] 0.001
 } -result 1
+
+test servo-1 {the servo's share is referred as the VGA's is and leaves the VGA's figure whole} -setup {
+    noise_case [file join $scratch servo] vga 2.5e-17 servo 1e-18
+    noise_case [file join $scratch servo4] vga 2.5e-17 servo 4e-18
+} -body {
+    set x [expr {acos(-1.0) * 15.42e6 / 60e6}]
+    set first [folding::figures [file join $scratch servo]]
+    set second [folding::figures [file join $scratch servo4]]
+    list [near [dict get $first servo_nv] [expr {1.0 * $x / sin($x)}] 0.001] \
+        [near [dict get $second servo_nv] [expr {2.0 * $x / sin($x)}] 0.001] \
+        [near [dict get $second vga_nv] [dict get $first vga_nv] 1e-9]
+} -result {1 1 1}
+
+test servo-2 {a servo share above the VGA's whole noise fails} -setup {
+    noise_case [file join $scratch servo_high] vga 1e-18 servo 4e-18
+} -body {
+    folding::figures [file join $scratch servo_high]
+} -returnCodes error -match glob -result {*exceeds the VGA's own}
 
 test total-1 {the total is the root sum of squares of the parts} -setup {
     noise_case [file join $scratch total] rank2 1e-17 vga 2.5e-17

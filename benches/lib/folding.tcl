@@ -71,7 +71,7 @@ proc folding::integrate {frequencies density} {
 proc folding::figures {folder} {
     variable boltzmann
     variable pi
-    set run [signal::read_parameters [file join $folder noise.par] {kelvin g1 g2 gvga fif fclk vga_total vga_input c1 c2 valid}]
+    set run [signal::read_parameters [file join $folder noise.par] {kelvin g1 g2 gvga fif fclk vga_total vga_input servo_total c1 c2 valid}]
     dict with run {}
     if {$valid != 1} {
         error "the noise run did not finish"
@@ -131,6 +131,11 @@ proc folding::figures {folder} {
     set ktc1_in [expr {$ktc1 / $g1 ** 2}]
     set rank2_in [expr {$rank2 / ($g1 * $g2) ** 2}]
     set vga_in [expr {$vga / ($g1 * $g2 * $hold) ** 2}]
+    set servo [expr {($servo_total / $gvga) ** 2}]
+    if {$servo > $vga} {
+        error "the servo's share of the VGA noise, $servo_total V/rtHz at the output, exceeds the VGA's own"
+    }
+    set servo_in [expr {$servo / ($g1 * $g2 * $hold) ** 2}]
     set total [expr {$track_in + $ktc1_in + $rank2_in + $vga_in}]
     return [dict create \
         input_nv [expr {sqrt($total) * 1e9}] \
@@ -138,6 +143,7 @@ proc folding::figures {folder} {
         ktc1_nv [expr {sqrt($ktc1_in) * 1e9}] \
         rank2_nv [expr {sqrt($rank2_in) * 1e9}] \
         vga_nv [expr {sqrt($vga_in) * 1e9}] \
+        servo_nv [expr {sqrt($servo_in) * 1e9}] \
         track_pole_ghz [expr {$pole / 1e9}] \
         switch_pole_ghz [expr {$switch_pole / 1e9}] \
         c1_ff [expr {$c1 * 1e15}] \

@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. benches lib f
 namespace eval budget {
     variable names {
         kelvin clock_mhz if_mhz
-        tank_center_mhz tank_q tank_nv buffer_nv track_pole_ghz c1_ff c2_ff rank2_follower vga_nv
+        tank_center_mhz tank_q tank_nv buffer_nv track_pole_ghz c1_ff c2_ff rank2_follower vga_nv servo_nv
         buffer_gain switch_gain rank2_gain vga_gain
         jitter_ps l1_mhz l2c_mhz
         buffer_mw th_mw vga_mw bias_mw clk_mw
@@ -113,7 +113,8 @@ proc budget::jitter_snr_db {frequency sigma} {
 
 # Friis sum in signal order. Each stage is a dict: stage, node, density at the node before
 # sampling (V^2/Hz), aliases, gain from rfp minus rfn to the node, and referred (V^2/Hz).
-# The VGA's own noise is not sampled, so its gain before includes the hold.
+# The VGA's own noise is not sampled, so its gain before includes the hold. The servo's share
+# is taken out of the VGA's density and listed as a stage of its own.
 proc budget::noise_stages {parameters} {
     dict with parameters {}
     set rate [expr {$clock_mhz * 1e6}]
@@ -122,6 +123,9 @@ proc budget::noise_stages {parameters} {
     set at_c2 [expr {$at_c1 * $rank2_gain}]
     set at_vga [expr {$at_c2 * [hold_gain $frequency $rate]}]
     set ktc2 [sampled_ktc $kelvin [expr {$c2_ff * 1e-15}] $rate]
+    if {$servo_nv > $vga_nv} {
+        error "servo_nv, $servo_nv nV/rtHz, is part of vga_nv and cannot exceed it"
+    }
     set rows [list \
         [list "Source and tank" rfp-rfn [expr {($tank_nv * 1e-9) ** 2}] \
             [tank_aliases [expr {$tank_center_mhz * 1e6}] $tank_q $frequency $rate] 1.0] \
@@ -130,7 +134,8 @@ proc budget::noise_stages {parameters} {
         [list "Rank 1, kT/C1" C1 [sampled_ktc $kelvin [expr {$c1_ff * 1e-15}] $rate] 1.0 $at_c1] \
         [list "Rank 2, kT/C2" C2 $ktc2 1.0 $at_c2] \
         [list "Rank-2 follower" C2 [expr {$rank2_follower * $ktc2}] 1.0 $at_c2] \
-        [list "VGA at the IF" "VGA input" [expr {($vga_nv * 1e-9) ** 2}] 1.0 $at_vga]]
+        [list "VGA at the IF" "VGA input" [expr {($vga_nv * 1e-9) ** 2 - ($servo_nv * 1e-9) ** 2}] 1.0 $at_vga] \
+        [list "Offset servo at the IF" "VGA input" [expr {($servo_nv * 1e-9) ** 2}] 1.0 $at_vga]]
     set stages {}
     foreach row $rows {
         lassign $row stage node density aliases gain

@@ -116,12 +116,20 @@ test friis-1 {each stage is referred by the gains before it} -body {
         "Rank 1, kT/C1" 41.542884468943654
         "Rank 2, kT/C2" 65.2783451511986
         "Rank-2 follower" 65.2783451511986
-        "VGA at the IF" 12.341341494884352
+        "VGA at the IF" 11.94945251988641
+        "Offset servo at the IF" 3.085335373721088
     } {
         lappend result [expr {[relative [dict get $referred $stage] $expected] < 1e-5}]
     }
     set result
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
+
+test friis-3 {a servo share above the VGA's whole density fails} -setup {
+    set parameters [budget::read_parameters [case unit]]
+    dict set parameters servo_nv 5.0
+} -body {
+    budget::noise_stages $parameters
+} -returnCodes error -match glob -result {servo_nv, 5.0 nV/rtHz, is part of vga_nv*}
 
 test friis-2 {the total is the root sum of the referred powers} -body {
     set stages [budget::noise_stages [budget::read_parameters [case unit]]]
@@ -168,7 +176,7 @@ test verdict-2 {a bound that is neither min nor max fails} -body {
 test params-1 {every figure of the test file is read as a number} -body {
     set parameters [budget::read_parameters [case unit]]
     list [dict size $parameters] [dict get $parameters c2_ff] [dict get $parameters clk_mw]
-} -result {31 500.0 0.25}
+} -result {32 500.0 0.25}
 
 test params-2 {a missing file fails} -body {
     budget::read_parameters [case absent]

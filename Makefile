@@ -2,6 +2,8 @@ CONFIG := signoff/bloss.toml
 SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
+GDS := build/layout/bloss_th.gds
+FINGERS := build/layout/bloss_th.fingers.spice
 
 .PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
 
@@ -12,10 +14,11 @@ VDD_ss_hot := 1.08
 VDD_ff_cold := 1.32
 VDD_ff_hot := 1.32
 
-# Main job: the whole chain at one corner, gain and IF.
+# Main job: the whole chain at one corner, gain and IF, with the extracted track-and-hold built
+# first when it is missing or older than its sources.
 # signoff sim also judges every l1 row at the forced code (gain_low at code 7, say), so the job
 # passes when the chain printed both figures, and fails when either is missing.
-l1:
+l1: $(FINGERS)
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --at vdd=$(VDD_$(CORNER)) --out build/l1 | tee build/l1.log
 	@grep -Eq '(^|[ ,])gain_db=-?[0-9]' build/l1.log && grep -Eq '(^|[ ,])if_mhz=[0-9]' build/l1.log
@@ -69,15 +72,31 @@ crossings:
 	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md
 
 # Drawn track-and-hold under build/layout. Magic's GDS lacks the rppd's EXTBlock, added after.
-layout-gds:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bloss_th.tcl < /dev/null
-	$(PYTHON_EXE) layout/extblock.py build/layout/bloss_th.gds
+define draw
+magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bloss_th.tcl < /dev/null
+$(PYTHON_EXE) layout/extblock.py $(GDS)
+endef
 
 # The netlist that the benches simulate: Magic's extraction with each device's fingers joined.
 # The extraction is taken with the joined netlist unset, because it is made from it.
+define extract
+$(SIGNOFF) extract -D fingers= signoff/bloss_th.toml bloss_th
+tclsh layout/fingers.tcl build/extracted/bloss_th.spice $(FINGERS)
+endef
+
+# layout and layout-gds always redraw, because the check and the layout fault rely on a fresh
+# build. The benches' targets depend on the files, which are redrawn only when a source changed.
+layout-gds:
+	$(draw)
+
 layout: layout-gds
-	$(SIGNOFF) extract -D fingers= signoff/bloss_th.toml bloss_th
-	tclsh layout/fingers.tcl build/extracted/bloss_th.spice build/layout/bloss_th.fingers.spice
+	$(extract)
+
+$(GDS): layout/bloss_th.tcl layout/extblock.py
+	$(draw)
+
+$(FINGERS): $(GDS) layout/fingers.tcl circuits/bloss_th.spice
+	$(extract)
 
 # Picture of the drawn layout for the docs, not run by CI
 layout-picture: layout
@@ -90,7 +109,7 @@ codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 	@mkdir -p build/plots
 	tclsh benches/design/codes.tcl build/codes doc/runs/codes.md build/plots/gain_codes.dat
 
-codes-%: layout
+codes-%: $(FINGERS)
 	@mkdir -p build/codes
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
@@ -104,7 +123,7 @@ plots:
 	gnuplot doc/plots/datasheet.gp
 
 # Noise data and power split behind the error budget, tt, extracted track-and-hold, not run by CI
-budget-runs: layout
+budget-runs: $(FINGERS)
 	@mkdir -p build/budget
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/budget/tree.txt
 	$(SIGNOFF) sim benches/design/budget.toml noise --corner tt --out build/budget/noise_tt

@@ -1,0 +1,115 @@
+* Bloss track-and-hold alone, SFDR of the held rank-2 output for a coherent tone
+.include lib/codepins.sp
+
+.param code=0 ain=100m fin=1575.46875e6 fclk=60e6 tck=1n
+.param ltank=2.10n ctank=4.662p ccouple=20p
+.param nsettle=6 nsamples=128 tmax=20p
+.param tstart={tck+nsettle/fclk} tend={tstart+nsamples/fclk} tstop={tend+0.2n}
+.csparam tstart={tstart}
+.csparam fclk={fclk}
+.csparam fin={fin}
+.csparam tck={tck}
+.csparam nsamples={nsamples}
+
+.tran {tmax} {tstop} 0 {tmax}
+
+.control
+set wr_singlescale
+save v(tp) v(tn)
+run
+wrdata rank2.dat v(tp) v(tn)
+print fclk fin tck tstart nsamples > sfdr.par
+.endc
+
+* SUPPLY
+vsup vdd 0 {vdd}
+
+* SOURCE AND TANK
+* As in the chain's benches: 200 Ohm differential, AC-coupled, inductor across the pins.
+vsp sp 0 dc 0 ac 0.5 sin(0 {ain/2} {fin} 0 0 0)
+vsn sn 0 dc 0 ac 0.5 180 sin(0 {ain/2} {fin} 0 0 180)
+rsp sp ap 100
+rsn sn an 100
+ccp ap rfp {ccouple}
+ccn an rfn {ccouple}
+ltank rfp rfn {ltank}
+ctank rfp rfn {ctank}
+
+* CLOCK
+vck ck 0 pulse(0 {vdd} {tck} 100p 100p {0.5/fclk-100p} {1/fclk})
+rck ck clk 50
+
+* BLOCKS
+xbias vdd 0 ibuf ith ivga bloss_bias
+xbuf vdd 0 rfp rfn bp bn ibuf bloss_buf
+xth vdd 0 bp bn tp tn p1 p1b p2 p2b ith bloss_th
+xclk vdd 0 clk p1 p1b p2 p2b bloss_clk
+xload vdd 0 tp tn g2 g1 g0 ivga vga_input
+
+* WIRE LOADS
+* The estimates of the top level, less the VGA's output
+xwrfp rfp 0 cparasitic c=10f
+xwrfn rfn 0 cparasitic c=10f
+xwbp bp 0 cparasitic c=15f
+xwbn bn 0 cparasitic c=15f
+xwtp tp 0 cparasitic c=20f
+xwtn tn 0 cparasitic c=20f
+xwp1 p1 0 cparasitic c=10f
+xwp1b p1b 0 cparasitic c=10f
+xwp2 p2 0 cparasitic c=10f
+xwp2b p2b 0 cparasitic c=10f
+xwck clk 0 cparasitic c=10f
+xwibuf ibuf 0 cparasitic c=10f
+xwith ith 0 cparasitic c=10f
+xwivga ivga 0 cparasitic c=10f
+xwg2 g2 0 cparasitic c=5f
+xwg1 g1 0 cparasitic c=5f
+xwg0 g0 0 cparasitic c=5f
+
+* C1 holds at the operating point, with nothing but leakage to set it, so the transient
+* starts from a held level near the buffer output.
+.ic v(xth.c1p)=0.3 v(xth.c1n)=0.3
+
+* VGA INPUT DEVICES
+* Copied line for line from bloss_vga, and tests/th.test keeps them equal. Rank 2 sees the
+* input pair's gates, whose charge depends on what sits on the sources: the tails, the
+* degeneration at the code, and the replica that sets the triode gates. The NMOS cascodes'
+* drains go to vdd in place of the fold, so that the pair's drains sit where they do in the VGA.
+.subckt vga_input vdd vss inp inn g2 g1 g0 ib
+xbias ib ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xbias_low vbpl ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xlow_ref vbpl vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
+
+xpair_p drainn inp srcp vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+xpair_n drainp inn srcn vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
+xtail_p srcp ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u
+xtail_n srcn ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u
+xcasn_p vdd vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u
+xcasn_n vdd vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u
+
+xdeg_base_p srcp vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xdeg_base_n srcn vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u
+xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u
+xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u
+xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u
+xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u
+xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u
+
+xreplica vtrack vtrack tap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xreplica_src vtrack vbpl vdd vdd sg13_lv_pmos w=360u l=1u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u
+xreplica_sink tap ib vss vss sg13_lv_nmos w=21u l=2u ng=1 as=7.14p ad=7.14p ps=42.68u pd=42.68u
+
+xinv0_p code0 g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv0_n code0 g0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv0_p gate0 code0 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv0_n gate0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv1_p code1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv1_n code1 g1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv1_p gate1 code1 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv1_n gate1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2_p code2 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xinv2_n code2 g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv2_p gate2 code2 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdrv2_n gate2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends vga_input

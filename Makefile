@@ -5,7 +5,7 @@ CODE ?= 7
 GDS := build/layout/bloss_th.gds
 FINGERS := build/layout/bloss_th.fingers.spice
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes plots budget budget-runs
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -45,22 +45,60 @@ l1-ss-hot:
 vga-code0-ff-cold:
 	$(SIGNOFF) sim benches/design/design.toml vga --corner ff_cold --at code=0
 
-convergence: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
-	tclsh benches/design/convergence.tcl build/convergence doc/runs/convergence.md
+convergence: convergence-tolerance convergence-windows
+
+convergence-tolerance: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
+	tclsh benches/design/convergence.tcl tolerance build/convergence doc/runs/tolerance.md
 
 # A sim exits non-zero when any row misses at the forced conditions (gain_low at code 7, say),
 # so its status is ignored here and the comparison fails on a missing figure instead.
-convergence-base-l1:
+convergence-base-l1: $(FINGERS)
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --out build/convergence/base_l1
 
-convergence-tight-l1:
-	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at tmax=10p --out build/convergence/tight_l1
+convergence-tight-l1: $(FINGERS)
+	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --at tmax=10p --out build/convergence/tight_l1
 
-convergence-base-sfdr:
+convergence-base-sfdr: $(FINGERS)
 	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --out build/convergence/base_sfdr
 
-convergence-tight-sfdr:
+convergence-tight-sfdr: $(FINGERS)
 	-$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr
+
+# Window runs: l1 at each record length (settle and record periods), which also covers the
+# mismatch record, and the settle periods of sfdr and th. Two at a time.
+WINDOWS := build/convergence/windows
+WINDOW_CORNERS := tt ss_cold
+L1_WINDOWS := 6-16 6-8 4-12 4-8 3-8 2-8 3-6 2-6 2-4
+SETTLES := 6 3
+WINDOW_RUNS := $(foreach corner,$(WINDOW_CORNERS),$(foreach window,$(L1_WINDOWS),$(WINDOWS)/l1-$(corner)-$(window).cpu) \
+	$(foreach settle,$(SETTLES),$(WINDOWS)/sfdr-$(corner)-$(settle).cpu $(WINDOWS)/th-$(corner)-$(settle).cpu))
+field = $(word $(1),$(subst -, ,$(2)))
+TREE = (git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits layout benches signoff)
+TIMED = /usr/bin/time -f %U -o
+
+convergence-windows:
+	rm -rf $(WINDOWS)
+	$(MAKE) -j 2 window-runs
+	tclsh benches/design/convergence.tcl windows $(WINDOWS) doc/runs/convergence.md
+
+window-runs: $(WINDOW_RUNS)
+
+# Each run leaves its CPU seconds and its tree beside its folder. Its status is ignored as above.
+$(WINDOWS)/l1-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/l1-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) l1 --corner $(call field,1,$*) --at code=7 --at offset_mv=0 --at vdd=$(VDD_$(call field,1,$*)) \
+		--at nsettle=$(call field,2,$*) --at nwin=$(call field,3,$*) --out $(WINDOWS)/l1-$* > $(WINDOWS)/l1-$*.log 2>&1
+
+$(WINDOWS)/sfdr-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/sfdr-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) sfdr --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/sfdr-$* > $(WINDOWS)/sfdr-$*.log 2>&1
+
+$(WINDOWS)/th-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/th-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim signoff/bloss_th.toml th --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/th-$* > $(WINDOWS)/th-$*.log 2>&1
 
 # Shortest benches where the corner ranges cross, on 3 cores. A run that misses a row exits
 # non-zero, so both statuses are ignored and the record shows the misses.

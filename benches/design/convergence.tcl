@@ -35,10 +35,14 @@ proc convergence::figure {root bench name} {
     set channel [open [lindex $logs 0] r]
     set text [read $channel]
     close $channel
-    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![finite $value]} {
         error "no $name in [lindex $logs 0]"
     }
     return $value
+}
+
+proc convergence::finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} small] && $small}]
 }
 
 # User CPU seconds that /usr/bin/time -f %U wrote, on the file's last line.
@@ -50,7 +54,7 @@ proc convergence::cpu {path} {
     set lines [split [string trim [read $channel]] \n]
     close $channel
     set value [string trim [lindex $lines end]]
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![finite $value] || $value <= 0} {
         error "$path holds no CPU time"
     }
     return $value
@@ -170,6 +174,16 @@ proc convergence::longer {a b} {
     return [expr {$order > 0 ? 1 : ($order < 0 ? -1 : 0)}]
 }
 
+proc convergence::typical_first {a b} {
+    if {$a eq $b} {
+        return 0
+    }
+    if {$a eq "tt" || $b eq "tt"} {
+        return [expr {$a eq "tt" ? -1 : 1}]
+    }
+    return [string compare $a $b]
+}
+
 # Table and verdict of one bench's windows, as record lines and whether the deck's window is taken.
 proc convergence::section {bench setup runs} {
     variable root
@@ -216,7 +230,7 @@ proc convergence::section {bench setup runs} {
         append rule "---|---|"
     }
     lappend lines "$header CPU s |" "$rule---|"
-    set corners [dict keys $values]
+    set corners [lsort -command convergence::typical_first [dict keys $values]]
     foreach window [lsort -command convergence::longer [dict keys [dict get $values [lindex $corners 0]]]] {
         foreach corner $corners {
             set row "| [join $window {, }] | $corner |"
@@ -265,7 +279,8 @@ proc convergence::windows {folder record} {
     dict for {tree names} [trees $runs] {
         lassign [split $tree \n] commit
         set changed [lrange [split $tree \n] 1 end]
-        puts $channel "Simulated on commit $commit[expr {[llength $changed] ? ", with changes in [join [lmap line $changed {string trim $line}] {, }]," : ""}] [llength $names] runs."
+        set changes [expr {[llength $changed] ? ", with changes in [join [lmap line $changed {string trim $line}] {, }]" : ""}]
+        puts $channel "Simulated on commit $commit$changes ([llength $names] runs)."
     }
     puts $channel ""
     foreach line $sections {

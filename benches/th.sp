@@ -100,16 +100,9 @@ xreplica vtrack vtrack tap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p p
 xreplica_src vtrack vbpl vdd vdd sg13_lv_pmos w=360u l=1u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u
 xreplica_sink tap ib vss vss sg13_lv_nmos w=21u l=2u ng=1 as=7.14p ad=7.14p ps=42.68u pd=42.68u
 
-xinv0_p code0 g0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv0_n code0 g0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv0_p gate0 code0 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv0_n gate0 code0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv1_p code1 g1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv1_n code1 g1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv1_p gate1 code1 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv1_n gate1 code1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv2_p code2 g2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xinv2_n code2 g2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv2_p gate2 code2 vtrack vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdrv2_n gate2 code2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The code drivers are left out, being static: each switched gate is set to vtrack or vss
+* by its code pin, as the two inverters of the VGA do.
+bgate0 gate0 vss v = v(vtrack)*u(v(g0) - 0.5*v(vdd))
+bgate1 gate1 vss v = v(vtrack)*u(v(g1) - 0.5*v(vdd))
+bgate2 gate2 vss v = v(vtrack)*u(v(g2) - 0.5*v(vdd))
 .ends vga_input

@@ -86,8 +86,22 @@ set cascodes {
 # VGA INPUT DEVICES
 
 test load-1 {the copied input devices match the VGA, with only the cascode drains moved} -body {
-    differences $load $vga $cascodes
+    differences [dict filter $load key x*] $vga $cascodes
 } -result {}
+
+test load-8 {the copy has no other elements than devices and one gate source a code bit} -body {
+    lsort [dict keys [dict filter $load script {name tokens} {expr {![string match x* $name]}}]]
+} -result {bgate0 bgate1 bgate2}
+
+test load-9 {each switched gate follows vtrack when its code pin is high, and vss otherwise} -body {
+    lmap bit {0 1 2} {dict get $load bgate$bit}
+} -result {{bgate0 gate0 vss v = v(vtrack)*u(v(g0) - 0.5*v(vdd))} {bgate1 gate1 vss v = v(vtrack)*u(v(g1) - 0.5*v(vdd))} {bgate2 gate2 vss v = v(vtrack)*u(v(g2) - 0.5*v(vdd))}}
+
+test load-10 {the VGA still drives each switched gate from vtrack through two inverters} -body {
+    lmap bit {0 1 2} {
+        list [lrange [dict get $vga xinv${bit}_p] 1 3] [lrange [dict get $vga xdrv${bit}_p] 1 3] [lrange [dict get $vga xdrv${bit}_n] 1 3]
+    }
+} -result {{{code0 g0 vdd} {gate0 code0 vtrack} {gate0 code0 vss}} {{code1 g1 vdd} {gate1 code1 vtrack} {gate1 code1 vss}} {{code2 g2 vdd} {gate2 code2 vtrack} {gate2 code2 vss}}}
 
 test load-2 {every VGA device on the pair's gates, sources or tap is in the copy} -body {
     set missing {}
@@ -112,13 +126,13 @@ test load-3 {the cascode exception moves nothing but the drain} -body {
 test load-4 {a changed width in the copy is found} -body {
     set doctored $load
     dict set doctored xtail_p [string map {w=476u w=238u} [dict get $load xtail_p]]
-    differences $doctored $vga $cascodes
+    differences [dict filter $doctored key x*] $vga $cascodes
 } -match glob -result {{xtail_p: * w=238u * against * w=476u *}}
 
 test load-5 {a device that the VGA lacks is found} -body {
     set doctored $load
     dict set doctored xextra {xextra srcp vss cparasitic c=1f}
-    differences $doctored $vga $cascodes
+    differences [dict filter $doctored key x*] $vga $cascodes
 } -result {{xextra is not in the original}}
 
 test load-6 {a subcircuit that is not there fails} -body {

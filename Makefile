@@ -68,7 +68,7 @@ convergence-tight-sfdr: $(FINGERS)
 # mismatch record, and the settle periods of sfdr and th. Two at a time.
 WINDOWS := build/convergence/windows
 WINDOW_CORNERS := tt ss_cold
-L1_WINDOWS := 6-16 6-8 4-12 4-8 3-8 2-8 3-6 2-6 2-4
+L1_WINDOWS := 6-16 3-16 2-16 6-8 4-12 4-8 3-8 2-8 3-6 2-6 2-4
 SETTLES := 6 3
 WINDOW_RUNS := $(foreach corner,$(WINDOW_CORNERS),$(foreach window,$(L1_WINDOWS),$(WINDOWS)/l1-$(corner)-$(window).cpu) \
 	$(foreach settle,$(SETTLES),$(WINDOWS)/sfdr-$(corner)-$(settle).cpu $(WINDOWS)/th-$(corner)-$(settle).cpu))

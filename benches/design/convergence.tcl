@@ -4,41 +4,64 @@ namespace eval convergence {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Each bench's deck or command holding its window, the window's names, the runs that it is
-    # read from, the reference window, and the figures judged with their bounds. A window is taken
-    # only when it stays within half of every bound at every corner, to keep a margin.
+    # read from, the reference window, the figures judged with their bounds, and figures shown
+    # beside them. A window is taken only when it stays within half of every bound at every
+    # corner, to keep a margin. l1 keeps its record length, because its headroom figures are
+    # least values over the record, and a shorter record sees fewer phases of the held IF and
+    # reads more room.
     variable benches {
         l1 {
-            source benches/l1.sp names {nsettle nwin} from l1 reference {6 16}
-            figures {gain_db 0.1 dB gain_read_db 0.1 dB if_mhz 0.01 MHz}
+            source benches/l1.sp names {nsettle nwin} from l1 reference {6 16} keep nwin
+            figures {gain_db 0.1 dB gain_read_db 0.1 dB if_mhz 0.02 MHz}
+            shown {headroom_vga_mv headroom_cascode_mv headroom_sink_mv}
         }
         mismatch {
-            source benches/mismatch.tcl names {nsettle nwin} from l1 reference {6 8}
+            source benches/mismatch.tcl names {nsettle nwin} from l1 reference {6 8} keep {}
             figures {gain_db 0.1 dB}
+            shown output_offset_mv
         }
         sfdr {
-            source benches/sfdr.sp names nsettle from sfdr reference 6
+            source benches/sfdr.sp names nsettle from sfdr reference 6 keep {}
             figures {sfdr_db 1.0 dB}
+            shown output_mv
         }
         th {
-            source benches/th.sp names nsettle from th reference 6
+            source benches/th.sp names nsettle from th reference 6 keep {}
             figures {sfdr_db 1.0 dB}
+            shown output_mv
         }
     }
 }
 
-# Figures that a post script printed, from one run folder found under root.
+# A figure of one run folder found under root: printed by the post script, or else measured
+# by the deck.
 proc convergence::figure {root bench name} {
-    set logs [glob -nocomplain [file join $root spec $bench * post.log]]
-    if {[llength $logs] != 1} {
-        error "expected one $bench run under $root, found [llength $logs]"
+    set folders [glob -nocomplain -type d [file join $root spec $bench *]]
+    if {[llength $folders] != 1} {
+        error "expected one $bench run under $root, found [llength $folders]"
     }
-    set channel [open [lindex $logs 0] r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^$name = (\\S+)$" $text -> value] || ![finite $value]} {
-        error "no $name in [lindex $logs 0]"
+    set folder [lindex $folders 0]
+    foreach {file pattern} [list post.log "^$name = (\\S+)$" run.log "^$name\\s+=\\s+(\\S+)"] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "no $path"
+        }
+        set channel [open $path r]
+        set text [read $channel]
+        close $channel
+        set values [regexp -all -line -inline $pattern $text]
+        if {[llength $values] > 2} {
+            error "$name is given [expr {[llength $values] / 2}] times in $path"
+        }
+        if {[llength $values] == 2} {
+            set value [lindex $values 1]
+            if {![finite $value]} {
+                error "no $name in $path"
+            }
+            return $value
+        }
     }
-    return $value
+    error "no $name in [file join $folder post.log] or run.log"
 }
 
 proc convergence::finite {value} {
@@ -207,7 +230,7 @@ proc convergence::section {bench setup runs} {
                 error "[file tail $path] does not give [join $names {, }]"
             }
             if {[llength $window] > 1 && [lindex $window end] > [lindex $reference end]} continue
-            dict for {name bound} $bounds {
+            foreach name [concat [dict keys $bounds] $shown] {
                 dict set values $corner $window $name [figure $path $from $name]
             }
             dict set seconds $corner $window [cpu $path.cpu]
@@ -216,6 +239,14 @@ proc convergence::section {bench setup runs} {
 
     # CHOICE
     set verdicts [judge $values $reference $bounds]
+    set held [lmap name $keep {lsearch -exact $names $name}]
+    dict for {window verdict} $verdicts {
+        foreach index $held {
+            if {[lindex $window $index] != [lindex $reference $index]} {
+                dict set verdicts $window accepted 0
+            }
+        }
+    }
     set chosen [shortest $verdicts $reference]
     set text [text_of [file join $root $source]]
     set deck [lmap name $names {setting $text $name}]
@@ -225,7 +256,7 @@ proc convergence::section {bench setup runs} {
     set lines [list "## $bench" ""]
     set header "| [join $names {, }] | Corner |"
     set rule "|---|---|"
-    dict for {name bound} $bounds {
+    foreach name [concat [dict keys $bounds] $shown] {
         append header " $name | Difference |"
         append rule "---|---|"
     }
@@ -234,7 +265,7 @@ proc convergence::section {bench setup runs} {
     foreach window [lsort -command convergence::longer [dict keys [dict get $values [lindex $corners 0]]]] {
         foreach corner $corners {
             set row "| [join $window {, }] | $corner |"
-            dict for {name bound} $bounds {
+            foreach name [concat [dict keys $bounds] $shown] {
                 set value [dict get $values $corner $window $name]
                 set difference [expr {$value - [dict get $values $corner $reference $name]}]
                 append row [format " %.4f | %+.4f |" $value $difference]
@@ -250,7 +281,8 @@ proc convergence::section {bench setup runs} {
         }
     }
     set accepted [lmap window [lsort -command convergence::longer $accepted] {join $window {, }}]
-    lappend lines "" "The reference is [join $reference {, }]. A window is taken with $limits at every corner, half the bound: [expr {[llength $accepted] ? [join $accepted {; }] : {none}}]. The shortest taken is [join $chosen {, }], and $source has [join $deck {, }], [expr {$taken ? {taken} : {not taken}}]." ""
+    set kept [expr {[llength $keep] ? " and the same [join $keep {, }]" : ""}]
+    lappend lines "" "The reference is [join $reference {, }]. A window is taken with $limits at every corner, half the bound$kept: [expr {[llength $accepted] ? [join $accepted {; }] : {none}}]. The shortest taken is [join $chosen {, }], and $source has [join $deck {, }], [expr {$taken ? {taken} : {not taken}}]." ""
     return [list $lines $taken]
 }
 

@@ -26,6 +26,7 @@ proc run {folder name bench figures {seconds 12.5} {measured {}}} {
         append text [format "%-20s=  %e at=  2.877949e-07\n" $figure $value]
     }
     write [file join $path spec $bench tt run.log] $text
+    write [file join $path spec $bench tt [dict get {l1 stress.dat sfdr sfdr.dat th rank2.dat} $bench]] "0 0.1\n1e-11 0.1\n2e-11 0.1\n"
     write $path.cpu "$seconds\n"
     write $path.tree "abc1234\n"
 }
@@ -87,6 +88,17 @@ test figure-3 {a garbled figure fails} -body {
     run $scratch figure-garbled l1 {gain_db nan}
     convergence::figure [file join $scratch figure-garbled] l1 gain_db
 } -returnCodes error -match glob -result {no gain_db in *}
+
+test points-1 {time points are the rows of the data file} -body {
+    run $scratch points-ok sfdr {sfdr_db 53.0}
+    convergence::points [file join $scratch points-ok] sfdr sfdr.dat
+} -result 3
+
+test points-2 {an empty data file fails} -body {
+    run $scratch points-empty sfdr {sfdr_db 53.0}
+    write [file join $scratch points-empty spec sfdr tt sfdr.dat] ""
+    convergence::points [file join $scratch points-empty] sfdr sfdr.dat
+} -returnCodes error -match glob -result {*holds no record}
 
 test runs-1 {window runs by bench, corner and window} -body {
     set folder [file join $scratch names]

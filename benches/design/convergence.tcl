@@ -4,29 +4,29 @@ namespace eval convergence {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
     # Each bench's deck or command holding its window, the window's names, the runs that it is
-    # read from, the reference window, the figures judged with their bounds, and figures shown
+    # read from with the data file that has a row for each time point, the reference window, the figures judged with their bounds, and figures shown
     # beside them. A window is taken only when it stays within half of every bound at every
     # corner, to keep a margin. l1 keeps its record length, because its headroom figures are
     # least values over the record, and a shorter record sees fewer phases of the held IF and
     # reads more room.
     variable benches {
         l1 {
-            source benches/l1.sp names {nsettle nwin} from l1 reference {6 16} keep nwin
+            source benches/l1.sp names {nsettle nwin} from l1 data stress.dat reference {6 16} keep nwin
             figures {gain_db 0.1 dB gain_read_db 0.1 dB if_mhz 0.02 MHz}
             shown {headroom_vga_mv headroom_cascode_mv headroom_sink_mv}
         }
         mismatch {
-            source benches/mismatch.tcl names {nsettle nwin} from l1 reference {6 8} keep {}
+            source benches/mismatch.tcl names {nsettle nwin} from l1 data stress.dat reference {6 8} keep {}
             figures {gain_db 0.1 dB}
             shown output_offset_mv
         }
         sfdr {
-            source benches/sfdr.sp names nsettle from sfdr reference 6 keep {}
+            source benches/sfdr.sp names nsettle from sfdr data sfdr.dat reference 6 keep {}
             figures {sfdr_db 1.0 dB}
             shown output_mv
         }
         th {
-            source benches/th.sp names nsettle from th reference 6 keep {}
+            source benches/th.sp names nsettle from th data rank2.dat reference 6 keep {}
             figures {sfdr_db 1.0 dB}
             shown output_mv
         }
@@ -66,6 +66,26 @@ proc convergence::figure {root bench name} {
 
 proc convergence::finite {value} {
     return [expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} small] && $small}]
+}
+
+# Time points of a run: the rows of a data file written before any linearize.
+proc convergence::points {root bench file} {
+    set paths [glob -nocomplain [file join $root spec $bench * $file]]
+    if {[llength $paths] != 1} {
+        error "expected one $file under $root, found [llength $paths]"
+    }
+    set channel [open [lindex $paths 0] r]
+    set count 0
+    while {[gets $channel line] >= 0} {
+        if {[string trim $line] ne ""} {
+            incr count
+        }
+    }
+    close $channel
+    if {$count < 2} {
+        error "[lindex $paths 0] holds no record"
+    }
+    return $count
 }
 
 # User CPU seconds that /usr/bin/time -f %U wrote, on the file's last line.
@@ -233,7 +253,7 @@ proc convergence::section {bench setup runs} {
             foreach name [concat [dict keys $bounds] $shown] {
                 dict set values $corner $window $name [figure $path $from $name]
             }
-            dict set seconds $corner $window [cpu $path.cpu]
+            dict set seconds $corner $window [list [points $path $from $data] [cpu $path.cpu]]
         }
     }
 
@@ -260,7 +280,7 @@ proc convergence::section {bench setup runs} {
         append header " $name | Difference |"
         append rule "---|---|"
     }
-    lappend lines "$header CPU s |" "$rule---|"
+    lappend lines "$header Points | CPU s |" "$rule---|---|"
     set corners [lsort -command convergence::typical_first [dict keys $values]]
     foreach window [lsort -command convergence::longer [dict keys [dict get $values [lindex $corners 0]]]] {
         foreach corner $corners {
@@ -270,7 +290,7 @@ proc convergence::section {bench setup runs} {
                 set difference [expr {$value - [dict get $values $corner $reference $name]}]
                 append row [format " %.4f | %+.4f |" $value $difference]
             }
-            lappend lines [format "%s %.0f |" $row [dict get $seconds $corner $window]]
+            lappend lines [format "%s %d | %.0f |" $row {*}[dict get $seconds $corner $window]]
         }
     }
     set limits [join [lmap {name bound} $bounds {format "%s within %g %s" $name [expr {$bound / 2.0}] [dict get $units $name]}] ", "]
@@ -306,7 +326,8 @@ proc convergence::windows {folder record} {
     puts $channel "extracted track-and-hold at tt and ss_cold with its window forced by `--at`: the settle periods"
     puts $channel "before the record (nsettle) and, for l1, the periods of the record (nwin). l1 and the mismatch"
     puts $channel "record run the l1 deck at code 7 on the nominal header. Differences are from the reference,"
-    puts $channel "the window before this comparison. CPU s is the user time of the signoff sim command."
+    puts $channel "the window before this comparison. Points are the time points of the run, and CPU s the user"
+    puts $channel "time of the signoff sim command, which moves by about 10 % with the load of the shared machine."
     puts $channel ""
     dict for {tree names} [trees $runs] {
         lassign [split $tree \n] commit

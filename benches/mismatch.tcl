@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] lib decks.tcl]
 
 namespace eval mismatch {
     variable benches [file dirname [file normalize [info script]]]
-    variable record {.param code=7 nsettle=6 nwin=8}
+    variable record {.param code=7 nsettle=2 nwin=4}   ;# shortest record within the bounds, doc/runs/convergence.md
 }
 
 # The typical header of a mismatch sample: the kit's _mismatch sections and the seed taken out,

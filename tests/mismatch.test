@@ -54,7 +54,7 @@ test body-1 {the short record replaces the window and keeps the deck's includes 
     foreach {line path} $includes {
         if {![file exists $path]} { set reachable 0 }
     }
-    list [expr {[llength $includes] / 2}] $reachable [regexp -line {^\.param code=7 nsettle=6 nwin=8$} $body]
+    list [expr {[llength $includes] / 2}] $reachable [regexp -line {^\.param code=7 nsettle=2 nwin=4$} $body]
 } -result {2 1 1}
 
 test main-1 {without signoff's environment the bench fails} -body {

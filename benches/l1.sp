@@ -2,7 +2,7 @@
 .include ../circuits/bloss.spice
 .include lib/frontend.sp
 
-.param nsettle=6 nwin=16 tmax=20p offset_mv=0
+.param nsettle=2 nwin=16 tmax=20p offset_mv=0
 .param tstart={tck+nsettle/fclk} tend={tstart+nwin/fclk} tstop={tend+0.2n}
 .csparam tstart={tstart}
 .csparam tend={tend}

@@ -3,7 +3,7 @@
 .include lib/frontend.sp
 
 .param code=0 ain=100m fin=1575.46875e6
-.param nsettle=6 nsamples=128 tmax=20p
+.param nsettle=3 nsamples=128 tmax=20p
 .param tstart={tck+nsettle/fclk} tend={tstart+nsamples/fclk} tstop={tend+0.2n}
 .csparam tstart={tstart}
 .csparam fclk={fclk}

@@ -3,7 +3,7 @@
 
 .param code=0 ain=100m fin=1575.46875e6 fclk=60e6 tck=1n
 .param ltank=2.10n ctank=4.662p ccouple=20p
-.param nsettle=6 nsamples=128 tmax=20p
+.param nsettle=3 nsamples=128 tmax=20p
 .param tstart={tck+nsettle/fclk} tend={tstart+nsamples/fclk} tstop={tend+0.2n}
 .csparam tstart={tstart}
 .csparam fclk={fclk}

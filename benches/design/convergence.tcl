@@ -327,13 +327,20 @@ proc convergence::windows {folder record} {
     puts $channel "before the record (nsettle) and, for l1, the periods of the record (nwin). l1 and the mismatch"
     puts $channel "record run the l1 deck at code 7 on the nominal header. Differences are from the reference,"
     puts $channel "the window before this comparison. Points are the time points of the run, and CPU s the user"
-    puts $channel "time of the signoff sim command, which moves by about 10 % with the load of the shared machine."
+    puts $channel "time of the signoff sim command, which moves with the load of the shared machine, so the points"
+    puts $channel "compare the work of two runs better."
     puts $channel ""
-    dict for {tree names} [trees $runs] {
+    puts $channel "Windows that shorten the l1 record are shown and not taken. Its headroom figures are least"
+    puts $channel "values over the record, and a shorter record sees fewer phases of the held IF and reads more"
+    puts $channel "room. The mismatch record prints no headroom."
+    puts $channel ""
+    set trees [trees $runs]
+    foreach tree [lsort [dict keys $trees]] {
+        set names [dict get $trees $tree]
         lassign [split $tree \n] commit
         set changed [lrange [split $tree \n] 1 end]
         set changes [expr {[llength $changed] ? ", with changes in [join [lmap line $changed {string trim $line}] {, }]" : ""}]
-        puts $channel "Simulated on commit $commit$changes ([llength $names] runs)."
+        puts $channel "Simulated on commit $commit$changes ([llength $names] [expr {[llength $names] == 1 ? "run" : "runs"}])."
     }
     puts $channel ""
     foreach line $sections {

@@ -2,8 +2,10 @@ CONFIG := signoff/bloss.toml
 SIGNOFF := signoff
 CORNER ?= tt
 CODE ?= 7
+GDS := build/layout/bloss_th.gds
+FINGERS := build/layout/bloss_th.fingers.spice
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
+.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -12,10 +14,11 @@ VDD_ss_hot := 1.08
 VDD_ff_cold := 1.32
 VDD_ff_hot := 1.32
 
-# Main job: the whole chain at one corner, gain and IF.
+# Main job: the whole chain at one corner, gain and IF, with the extracted track-and-hold built
+# first when it is missing or older than its sources.
 # signoff sim also judges every l1 row at the forced code (gain_low at code 7, say), so the job
 # passes when the chain printed both figures, and fails when either is missing.
-l1:
+l1: $(FINGERS)
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --at vdd=$(VDD_$(CORNER)) --out build/l1 | tee build/l1.log
 	@grep -Eq '(^|[ ,])gain_db=-?[0-9]' build/l1.log && grep -Eq '(^|[ ,])if_mhz=[0-9]' build/l1.log
@@ -42,22 +45,60 @@ l1-ss-hot:
 vga-code0-ff-cold:
 	$(SIGNOFF) sim benches/design/design.toml vga --corner ff_cold --at code=0
 
-convergence: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
-	tclsh benches/design/convergence.tcl build/convergence doc/runs/convergence.md
+convergence: convergence-tolerance convergence-windows
+
+convergence-tolerance: convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr
+	tclsh benches/design/convergence.tcl tolerance build/convergence doc/runs/tolerance.md
 
 # A sim exits non-zero when any row misses at the forced conditions (gain_low at code 7, say),
 # so its status is ignored here and the comparison fails on a missing figure instead.
-convergence-base-l1:
+convergence-base-l1: $(FINGERS)
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --out build/convergence/base_l1
 
-convergence-tight-l1:
-	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at tmax=10p --out build/convergence/tight_l1
+convergence-tight-l1: $(FINGERS)
+	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --at tmax=10p --out build/convergence/tight_l1
 
-convergence-base-sfdr:
+convergence-base-sfdr: $(FINGERS)
 	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --out build/convergence/base_sfdr
 
-convergence-tight-sfdr:
+convergence-tight-sfdr: $(FINGERS)
 	-$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr
+
+# Window runs: l1 at each record length (settle and record periods), which also covers the
+# mismatch record, and the settle periods of sfdr and th. Two at a time.
+WINDOWS := build/convergence/windows
+WINDOW_CORNERS := tt ss_cold
+L1_WINDOWS := 6-16 3-16 2-16 6-8 4-12 4-8 3-8 2-8 3-6 2-6 2-4
+SETTLES := 6 3
+WINDOW_RUNS := $(foreach corner,$(WINDOW_CORNERS),$(foreach window,$(L1_WINDOWS),$(WINDOWS)/l1-$(corner)-$(window).cpu) \
+	$(foreach settle,$(SETTLES),$(WINDOWS)/sfdr-$(corner)-$(settle).cpu $(WINDOWS)/th-$(corner)-$(settle).cpu))
+field = $(word $(1),$(subst -, ,$(2)))
+TREE = (git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits layout benches signoff)
+TIMED = /usr/bin/time -f %U -o
+
+convergence-windows:
+	rm -rf $(WINDOWS)
+	$(MAKE) -j 2 window-runs
+	tclsh benches/design/convergence.tcl windows $(WINDOWS) doc/runs/convergence.md
+
+window-runs: $(WINDOW_RUNS)
+
+# Each run leaves its CPU seconds and its tree beside its folder. Its status is ignored as above.
+$(WINDOWS)/l1-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/l1-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) l1 --corner $(call field,1,$*) --at code=7 --at offset_mv=0 --at vdd=$(VDD_$(call field,1,$*)) \
+		--at nsettle=$(call field,2,$*) --at nwin=$(call field,3,$*) --out $(WINDOWS)/l1-$* > $(WINDOWS)/l1-$*.log 2>&1
+
+$(WINDOWS)/sfdr-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/sfdr-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) sfdr --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/sfdr-$* > $(WINDOWS)/sfdr-$*.log 2>&1
+
+$(WINDOWS)/th-%.cpu: $(FINGERS)
+	@mkdir -p $(WINDOWS)
+	@$(TREE) > $(WINDOWS)/th-$*.tree
+	-$(TIMED) $@ $(SIGNOFF) sim signoff/bloss_th.toml th --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/th-$* > $(WINDOWS)/th-$*.log 2>&1
 
 # Shortest benches where the corner ranges cross, on 3 cores. A run that misses a row exits
 # non-zero, so both statuses are ignored and the record shows the misses.
@@ -69,15 +110,31 @@ crossings:
 	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md
 
 # Drawn track-and-hold under build/layout. Magic's GDS lacks the rppd's EXTBlock, added after.
-layout-gds:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bloss_th.tcl < /dev/null
-	$(PYTHON_EXE) layout/extblock.py build/layout/bloss_th.gds
+define draw
+magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bloss_th.tcl < /dev/null
+$(PYTHON_EXE) layout/extblock.py $(GDS)
+endef
 
 # The netlist that the benches simulate: Magic's extraction with each device's fingers joined.
 # The extraction is taken with the joined netlist unset, because it is made from it.
+define extract
+$(SIGNOFF) extract -D fingers= signoff/bloss_th.toml bloss_th
+tclsh layout/fingers.tcl build/extracted/bloss_th.spice $(FINGERS)
+endef
+
+# layout and layout-gds always redraw, because the check and the layout fault rely on a fresh
+# build. The benches' targets depend on the files, which are redrawn only when a source changed.
+layout-gds:
+	$(draw)
+
 layout: layout-gds
-	$(SIGNOFF) extract -D fingers= signoff/bloss_th.toml bloss_th
-	tclsh layout/fingers.tcl build/extracted/bloss_th.spice build/layout/bloss_th.fingers.spice
+	$(extract)
+
+$(GDS): layout/bloss_th.tcl layout/extblock.py
+	$(draw)
+
+$(FINGERS): $(GDS) layout/fingers.tcl circuits/bloss_th.spice
+	$(extract)
 
 # Picture of the drawn layout for the docs, not run by CI
 layout-picture: layout
@@ -90,7 +147,7 @@ codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 	@mkdir -p build/plots
 	tclsh benches/design/codes.tcl l1 build/codes doc/runs/codes.md build/plots/gain_codes.dat
 
-codes-%: layout
+codes-%: $(FINGERS)
 	@mkdir -p build/codes
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
@@ -102,12 +159,12 @@ l2c: l2c-tt l2c-ss_cold l2c-ss_hot l2c-ff_cold l2c-ff_hot l2c-sfdr
 	@mkdir -p build/plots
 	tclsh benches/design/codes.tcl l2c build/l2c doc/runs/l2c.md build/plots/gain_codes_l2c.dat
 
-l2c-%: layout
+l2c-%: $(FINGERS)
 	@mkdir -p build/l2c
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L2C) -j 4 --out build/l2c/$*
 
-l2c-sfdr: layout
+l2c-sfdr: $(FINGERS)
 	@mkdir -p build/l2c
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/sfdr.tree
 	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt,ss_hot,ff_cold,ff_hot --at fin=1227.65625e6 --at ctank=7.8p -j 4 --out build/l2c/sfdr
@@ -121,7 +178,7 @@ plots:
 	gnuplot doc/plots/datasheet.gp
 
 # Noise data and power split behind the error budget, tt, extracted track-and-hold, not run by CI
-budget-runs: layout
+budget-runs: $(FINGERS)
 	@mkdir -p build/budget
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/budget/tree.txt
 	$(SIGNOFF) sim benches/design/budget.toml noise --corner tt --out build/budget/noise_tt
@@ -137,7 +194,7 @@ MODEL_L2C := build/model_l2c
 model-l2c: model-l2c-tt model-l2c-ss_cold model-l2c-ss_hot model-l2c-ff_cold model-l2c-ff_hot
 	tclsh benches/model/l2c.tcl $(MODEL_L2C) doc/runs/model-l2c.md
 
-model-l2c-%: layout
+model-l2c-%: $(FINGERS)
 	@mkdir -p $(MODEL_L2C)
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches model) > $(MODEL_L2C)/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $* --out $(MODEL_L2C)/$*/model_sfdr

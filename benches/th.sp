@@ -80,21 +80,21 @@ xbias ib ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=
 xbias_low vbpl ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 xlow_ref vbpl vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
-xpair_p drainn inp srcp vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
-xpair_n drainp inn srcn vss sg13_lv_nmos w=120u l=0.13u ng=8 as=27.3p ad=22.8p ps=153.64u pd=123.04u
-xtail_p srcp ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u
-xtail_n srcn ib vss vss sg13_lv_nmos w=476u l=2u ng=34 as=94.64p ad=90.44p ps=517.52u pd=488.92u
+xpair_p drainn inp srcp vss sg13_lv_nmos w=180u l=0.13u ng=12 as=38.7p ad=34.2p ps=215.16u pd=184.56u
+xpair_n drainp inn srcn vss sg13_lv_nmos w=180u l=0.13u ng=12 as=38.7p ad=34.2p ps=215.16u pd=184.56u
+xtail_p srcp ib vss vss sg13_lv_nmos w=714u l=2u ng=51 as=137.76p ad=137.76p ps=747.68u pd=747.68u
+xtail_n srcn ib vss vss sg13_lv_nmos w=714u l=2u ng=51 as=137.76p ad=137.76p ps=747.68u pd=747.68u
 xcasn_p vdd vtrack drainp vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u
 xcasn_n vdd vtrack drainn vss sg13_lv_nmos w=500u l=0.5u ng=25 as=98p ad=98p ps=529.8u pd=529.8u
 
 xdeg_base_p srcp vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
 xdeg_base_n srcn vtrack tap vss sg13_lv_nmos w=2.3u l=0.5u ng=1 as=0.782p ad=0.782p ps=5.28u pd=5.28u
-xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u
-xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=74u l=0.5u ng=37 as=14.36p ad=14.36p ps=90.36u pd=90.36u
-xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u
-xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=148u l=0.5u ng=74 as=28.72p ad=28.12p ps=180.72u pd=176.12u
-xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u
-xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=296u l=0.5u ng=148 as=56.84p ad=56.24p ps=356.84u pd=352.24u
+xdeg0_p srcp gate0 tap vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.88u pd=133.28u
+xdeg0_n srcn gate0 tap vss sg13_lv_nmos w=112u l=0.5u ng=56 as=21.88p ad=21.28p ps=137.88u pd=133.28u
+xdeg1_p srcp gate1 tap vss sg13_lv_nmos w=224u l=0.5u ng=112 as=43.16p ad=42.56p ps=271.16u pd=266.56u
+xdeg1_n srcn gate1 tap vss sg13_lv_nmos w=224u l=0.5u ng=112 as=43.16p ad=42.56p ps=271.16u pd=266.56u
+xdeg2_p srcp gate2 tap vss sg13_lv_nmos w=448u l=0.5u ng=224 as=85.72p ad=85.12p ps=537.72u pd=533.12u
+xdeg2_n srcn gate2 tap vss sg13_lv_nmos w=448u l=0.5u ng=224 as=85.72p ad=85.12p ps=537.72u pd=533.12u
 
 xreplica vtrack vtrack tap vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xreplica_src vtrack vbpl vdd vdd sg13_lv_pmos w=360u l=1u ng=36 as=71.4p ad=68.4p ps=394.28u pd=373.68u

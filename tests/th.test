@@ -125,9 +125,9 @@ test load-3 {the cascode exception moves nothing but the drain} -body {
 
 test load-4 {a changed width in the copy is found} -body {
     set doctored $load
-    dict set doctored xtail_p [string map {w=476u w=238u} [dict get $load xtail_p]]
+    dict set doctored xtail_p [regsub {w=\S+} [dict get $load xtail_p] {w=1u}]
     differences [dict filter $doctored key x*] $vga $cascodes
-} -match glob -result {{xtail_p: * w=238u * against * w=476u *}}
+} -match glob -result {{xtail_p: * w=1u * against *}}
 
 test load-5 {a device that the VGA lacks is found} -body {
     set doctored $load

@@ -200,7 +200,7 @@ test params-6 {a misspelt name fails} -body {
 
 test params-7 {the project's parameter file reads} -body {
     dict size [budget::read_parameters [file join $here .. budget bloss.params]]
-} -result 31
+} -result 32
 
 # RUN AS A SCRIPT
 

@@ -53,7 +53,8 @@ proc model::main {} {
     # DATASHEET
     for {set code 0} {$code < 8} {incr code} {
         dict set figures gain_code${code}_db [dict get $codes $code gain_db]
-        lappend names gain_code${code}_db
+        dict set figures highpass_code${code}_khz [expr {[dict get $parameters vga_highpass_$code] / 1e3}]
+        lappend names gain_code${code}_db highpass_code${code}_khz
     }
     set front [modelfit::front_gain $parameters [dict get $run fin]]
     foreach code {0 7} {

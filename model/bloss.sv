@@ -236,12 +236,13 @@ module bloss (
             if (sample_time + transfer_delay <= edge_time) $fatal(1, "the rank-2 step falls before the clock edge");
             #((sample_time + transfer_delay - edge_time) * 1e9);
 
-            // The servo starts settled on the output at rest, as the transistor benches start
-            // from an operating point that solves it.
+            // The servo starts settled on the VGA's output at zero input, as the transistor
+            // benches start from an operating point that solves it before the clock runs. The
+            // offset that the clocked ranks add (rank2_offset) then decays with the corner.
             if (!settled) begin
                 target = vga_gain[code] * compress(rank2_offset) + vga_offset[code];
                 start_level = target;
-                servo_start = target;
+                servo_start = vga_offset[code];
                 settled = 1;
             end
 

@@ -197,25 +197,66 @@ test odd-terms-1 {harmonics that no rising stage gives fail} -body {
     modelfit::odd_terms 0.08 0.5 0.0
 } -returnCodes error -match glob -result {*fit no rising stage}
 
-# The VGA deck's tables for eight equal codes: gain 3 with a 60 MHz pole, cubic -3 per V^2 at
-# the IF and -5 per V^2 in the DC sweep, driven at 80 mV.
+# Magnitude of a VGA of mid-band gain 30 (or gain) with a first-order high-pass at corner and a one-pole
+# at 60 MHz, swept from 1 kHz at ten points a decade and last at the IF.
+proc band_sweep {corner {gain 30.0}} {
+    set frequencies {}
+    set gains {}
+    for {set k 0} {$k < 40} {incr k} {
+        lappend frequencies [expr {1e3 * 10 ** ($k / 10.0)}]
+    }
+    lappend frequencies 15.42e6
+    foreach f $frequencies {
+        set highpass [expr {$corner > 0 ? ($f / $corner) / hypot(1.0, $f / $corner) : 1.0}]
+        lappend gains [expr {$gain * $highpass / hypot(1.0, $f / 60e6)}]
+    }
+    return [list $frequencies $gains]
+}
+
+test mirror-1 {the lower half is the upper turned about the output at zero input} -body {
+    lassign [modelfit::mirror {0.0 0.1 0.2} {0.01 0.31 0.6}] inputs outputs
+    list $inputs [lmap y $outputs {format %.6f $y}]
+} -result {{-0.2 -0.1 0.0 0.1 0.2} {-0.580000 -0.290000 0.010000 0.310000 0.600000}}
+
+test mirror-2 {the upper half of an odd stage with an offset gives the fit of the whole sweep} -body {
+    lassign [cubic_sweep 30.0 -2.0 0.004 0.0 0] inputs outputs
+    lassign [modelfit::mirror [lrange $inputs 600 end] [lrange $outputs 600 end]] inputs outputs
+    set fit [modelfit::transfer $inputs $outputs]
+    list [near [dict get $fit cubic] -2.0 1e-6] [near [dict get $fit offset] 0.004 1e-12] [near [dict get $fit slope] 30.0 0.01]
+} -result {1 1 1}
+
+test mirror-3 {a sweep that does not start at zero input, or runs down, fails} -body {
+    list [catch {modelfit::mirror {0.1 0.2 0.3} {1 2 3}} message] $message \
+        [catch {modelfit::mirror {0.0 -0.1 -0.2} {0 -1 -2}} message] $message
+} -match glob -result {1 {*not up from zero input} 1 {*not up from zero input}}
+
+test mirror-4 {a sweep with fewer outputs than inputs fails} -body {
+    modelfit::mirror {0.0 0.1 0.2} {0.0 1.0}
+} -returnCodes error -match glob -result {*is no sweep}
+
+# The VGA deck's tables for eight codes: gain 3 with a 60 MHz pole and a servo corner of
+# 20 + 5 k kHz at code k, cubic -3 per V^2 at the IF and -5 per V^2 in the DC sweep, driven at
+# 80 mV. The DC sweep runs up from zero only, as the deck's does.
 proc synthetic_vga {folder frequency} {
-    global pi
     file mkdir $folder
+    set columns {}
+    for {set code 0} {$code < 8} {incr code} {
+        lassign [band_sweep [expr {20e3 + 5e3 * $code}] 3.0] frequencies gains
+        lappend columns $gains
+    }
     set rows {}
-    foreach f [list 100e3 7.76e6 15.42e6] {
-        lappend rows "$f $f [lrepeat 8 [expr {3.0 / hypot(1.0, $f / 60e6)}]]"
+    for {set index 0} {$index < [llength $frequencies]} {incr index} {
+        set f [lindex $frequencies $index]
+        lappend rows "$f $f [lmap column $columns {lindex $column $index}]"
     }
     write_rows [file join $folder vga_ac.dat] $rows
-    foreach name {rising falling} sign {1 -1} {
-        set rows {}
-        for {set k 0} {$k <= 600} {incr k} {
-            set x [expr {$sign * $k * 1e-3}]
-            set y [expr {3.0 * ($x - 5.0 * $x ** 3) + 0.004}]
-            lappend rows "$x $x [lrepeat 8 $y]"
-        }
-        write_rows [file join $folder vga_$name.dat] $rows
+    set rows {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set x [expr {$k * 1e-3}]
+        set y [expr {3.0 * ($x - 5.0 * $x ** 3) + 0.004}]
+        lappend rows "$x $x [lrepeat 8 $y]"
     }
+    write_rows [file join $folder vga_transfer.dat] $rows
     lassign [synthetic_if 0.08 -3.0 0.0 60e6] times input output
     set rows {}
     foreach t $times x $input y $output {
@@ -225,27 +266,48 @@ proc synthetic_vga {folder frequency} {
     write_rows [file join $folder vga_tran.par] [list "fif = $frequency" {if_level = 0.08} {if_settle = 1} {if_periods = 1}]
 }
 
-test vga-1 {the odd terms come from the IF, the offset and the reach from the DC sweep} -body {
+proc vga_tables {folder} {
+    lmap name {ac.dat transfer.dat tran.dat tran.par} {file join $folder vga_$name}
+}
+
+test vga-1 {the odd terms come from the IF, the offset and the reach from the DC sweep, the corner per code} -body {
     set folder [file join $scratch vga]
     synthetic_vga $folder 15.42e6
-    set fit [dict get [modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6] 5]
+    set fits [modelfit::vga {*}[vga_tables $folder] 15.42e6]
+    set fit [dict get $fits 5]
     # The DC curve is 1.5 dB down at 0.1781 V, where 1 - 5 x^2 = 10^(-1.5/20).
-    list [near [dict get $fit cubic] -3.0 0.01] [near [dict get $fit offset] 0.004 1e-9] [near [dict get $fit pole] 60e6 1e4] \
-        [near [dict get $fit limit] 0.1781 0.0015]
-} -result {1 1 1 1}
+    list [near [dict get $fit cubic] -3.0 0.01] [near [dict get $fit offset] 0.004 1e-9] [near [dict get $fit pole] 60e6 0.3e6] \
+        [near [dict get $fit limit] 0.1781 0.0015] [near [dict get $fit gain] 3.0 1e-3] \
+        [near [dict get $fit highpass] 45e3 225.0] [near [dict get $fits 0 highpass] 20e3 100.0] [near [dict get $fits 7 highpass] 55e3 275.0]
+} -result {1 1 1 1 1 1 1 1}
 
 test vga-2 {a transient at another frequency than the IF fails} -body {
     set folder [file join $scratch vga_other]
     synthetic_vga $folder 27.6e6
-    modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6
+    modelfit::vga {*}[vga_tables $folder] 15.42e6
 } -returnCodes error -match glob -result {*not at the IF*}
 
-test vga-3 {a missing transient fails} -body {
+test vga-3 {a missing transient or transfer fails} -body {
     set folder [file join $scratch vga_missing]
     synthetic_vga $folder 15.42e6
     file delete [file join $folder vga_tran.dat]
-    modelfit::vga {*}[lmap name {ac.dat rising.dat falling.dat tran.dat tran.par} {file join $folder vga_$name}] 15.42e6
-} -returnCodes error -match glob -result {no data file*}
+    set first [list [catch {modelfit::vga {*}[vga_tables $folder] 15.42e6} message] $message]
+    synthetic_vga $folder 15.42e6
+    file delete [file join $folder vga_transfer.dat]
+    concat $first [catch {modelfit::vga {*}[vga_tables $folder] 15.42e6} message] $message
+} -match glob -result {1 {no data file*vga_tran.dat} 1 no data file*vga_transfer.dat}
+
+test vga-4 {a code whose response has no servo corner fails, and names the code} -body {
+    set folder [file join $scratch vga_flat]
+    synthetic_vga $folder 15.42e6
+    lassign [band_sweep 0 3.0] frequencies gains
+    set channel [open [file join $folder vga_ac.dat]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set rows [lmap line $lines g $gains {join [lreplace $line 5 5 $g]}]
+    write_rows [file join $folder vga_ac.dat] $rows
+    modelfit::vga {*}[vga_tables $folder] 15.42e6
+} -returnCodes error -match glob -result {*code 3: *no servo corner}
 
 # FRONT END
 
@@ -313,22 +375,6 @@ test frontend-1 {buffer gain, track pole, hold gain read at the rank-2 copy, and
 } -result {1 1 1 1 1 1 1 1}
 
 # OFFSET SERVO
-
-# Magnitude of a VGA of mid-band gain 30 with a first-order high-pass at corner and a one-pole
-# at 60 MHz, swept from 1 kHz at ten points a decade and last at the IF.
-proc band_sweep {corner} {
-    set frequencies {}
-    set gains {}
-    for {set k 0} {$k < 40} {incr k} {
-        lappend frequencies [expr {1e3 * 10 ** ($k / 10.0)}]
-    }
-    lappend frequencies 15.42e6
-    foreach f $frequencies {
-        set highpass [expr {$corner > 0 ? ($f / $corner) / hypot(1.0, $f / $corner) : 1.0}]
-        lappend gains [expr {30.0 * $highpass / hypot(1.0, $f / 60e6)}]
-    }
-    return [list $frequencies $gains]
-}
 
 test band-1 {gain, corner and pole of a band-pass VGA, at two corners} -body {
     set found {}
@@ -489,6 +535,24 @@ test servo-1 {the servo's corner takes the output offset away and the tone at it
     list [near [expr {$servo_amplitude / $plain_amplitude}] [expr {sqrt(0.5)}] 0.005] \
         [near $plain_offset 5e-3 0.2e-3] [near $servo_offset 0.0 0.05e-3]
 } -result {1 1 1}
+
+test servo-3 {the offset of the clocked ranks appears at the output and decays with the corner, the VGA's own does not} -body {
+    # rank2_offset 1 mV at gain 30 and vga_offset 5 mV, corner 100 kHz, no carrier
+    set path [file join $scratch servo_offset.par]
+    set parameters [modelfit::read_parameters [file join $here cases model_servo.par]]
+    dict set parameters rank2_offset 1e-3
+    modelfit::write_parameters $path $parameters
+    set data [file join $scratch servo_offset.dat]
+    modelfit::simulate [list vvp -n $icarus] [file join $scratch servo_offset.log] [dict create \
+        parameters $path mode reads out $data code 7 amplitude 0.0 frequency 1575.42e6 fclk 60e6 \
+        tck 1e-9 start 0.2e-6 count 301 read_early 0.3e-9 jitter 0 seed 1]
+    lassign [signal::read_table $data 3] times ifp ifn
+    set first [expr {[lindex $ifp 0] - [lindex $ifn 0]}]
+    set last [expr {[lindex $ifp end] - [lindex $ifn end]}]
+    # The first rank-2 step falls within the first clock period, near 10 ns.
+    set expected [expr {30e-3 * exp(-2.0 * $pi * 1e5 * ([lindex $times 0] - 10e-9))}]
+    list [near $first $expected 0.3e-3] [near [expr {$last / $first}] [expr {exp(-2.0 * $pi * 1e5 * ([lindex $times end] - [lindex $times 0]))}] 1e-3]
+} -result {1 1}
 
 test servo-2 {a corner at the VGA pole stops the model} -setup {
     set path [file join $scratch servo_pole.par]

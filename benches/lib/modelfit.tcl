@@ -450,27 +450,43 @@ proc modelfit::frontend {data_path parameter_path} {
 
 # VGA
 
+# The transfer over both signs from a sweep up from zero input. The lower half is the odd
+# mirror of the upper about the output at zero input, which the model's stage, with no even
+# terms, cannot tell from a swept one. Returns {inputs outputs}, rising.
+proc modelfit::mirror {inputs outputs} {
+    set count [llength $inputs]
+    if {$count < 2 || [llength $outputs] != $count} {
+        error "a transfer sweep of $count inputs and [llength $outputs] outputs is no sweep"
+    }
+    set first [lindex $inputs 0]
+    set last [lindex $inputs end]
+    if {$last <= 0.0 || abs($first) > 1e-6 * $last} {
+        error "the transfer sweep runs from $first to $last V, not up from zero input"
+    }
+    signal::check_times $inputs
+    set centre [lindex $outputs 0]
+    set mirrored_x {}
+    set mirrored_y {}
+    for {set k [expr {$count - 1}]} {$k > 0} {incr k -1} {
+        lappend mirrored_x [expr {-[lindex $inputs $k]}]
+        lappend mirrored_y [expr {2.0 * $centre - [lindex $outputs $k]}]
+    }
+    return [list [concat $mirrored_x $inputs] [concat $mirrored_y $outputs]]
+}
+
 # Fits of every code from the VGA deck's tables. vga_ac.dat: frequency, frequency again, and
-# the gain of codes 0 to 7, at 100 kHz first and at the IF last. vga_rising.dat and
-# vga_falling.dat, the two halves of the transfer: the swept source, the VGA input, and the
-# output of codes 0 to 7. vga_tran.dat: time, and the input and output of each code in turn,
-# driven by a sine at the IF, with its run in vga_tran.par. The pole is the one-pole corner
-# that gives the gain at the IF, so that the model is exact there. The offset and the limit
-# come from the transfer, and the odd terms from the harmonics at the IF, because the DC
-# transfer overstates the third-order term (note 'Model: the VGA's transfer and its odd terms').
-proc modelfit::vga {ac_path rising_path falling_path tran_path tran_parameter_path ifreq} {
+# the gain of codes 0 to 7, from below the servo's corner up to the IF. vga_transfer.dat, the
+# sweep up from zero input with the servos held: the swept source, the VGA input, and the
+# output of codes 0 to 7.
+# vga_tran.dat: time, and the input and output of each code in turn, driven by a sine at the
+# IF, with its run in vga_tran.par. The gain, the servo's corner and the pole come from
+# modelfit::band, whose pole gives the gain at the IF exactly. The offset and the limit come
+# from the transfer, and the odd terms from the harmonics at the IF, because the DC transfer
+# overstates the third-order term (note 'Model: the VGA's transfer and its odd terms').
+proc modelfit::vga {ac_path transfer_path tran_path tran_parameter_path ifreq} {
     set ac [signal::read_table $ac_path 10]
     set frequencies [lindex $ac 0]
-    if {abs([lindex $frequencies end] - $ifreq) > 1e-6 * $ifreq} {
-        error "$ac_path ends at [lindex $frequencies end] Hz, not at the IF $ifreq Hz"
-    }
-    if {[lindex $frequencies 0] > $ifreq / 20.0} {
-        error "$ac_path starts at [lindex $frequencies 0] Hz, too near the IF for a settled gain"
-    }
-    set rising [signal::read_table $rising_path 10]
-    set falling [signal::read_table $falling_path 10]
-    set dc [lmap up $rising down $falling {concat $up $down}]
-    set inputs [lindex $dc 1]
+    set transfer_table [signal::read_table $transfer_path 10]
 
     set run [signal::read_parameters $tran_parameter_path {fif if_level if_settle if_periods}]
     if {abs([dict get $run fif] - $ifreq) > 1e-6 * $ifreq} {
@@ -489,24 +505,25 @@ proc modelfit::vga {ac_path rising_path falling_path tran_path tran_parameter_pa
     set fits {}
     for {set code 0} {$code < 8} {incr code} {
         set gains [lindex $ac [expr {$code + 2}]]
-        set settled [lindex $gains 0]
-        set at_if [lindex $gains end]
-        set pole [pole [expr {$at_if / $settled}] $ifreq]
-        set shape [transfer $inputs [lindex $dc [expr {$code + 2}]]]
+        if {[catch {band $frequencies $gains $ifreq} band]} {
+            error "$ac_path, code $code: $band"
+        }
+        set pole [dict get $band pole]
+        lassign [mirror [lindex $transfer_table 1] [lindex $transfer_table [expr {$code + 2}]]] inputs outputs
+        set shape [transfer $inputs $outputs]
         set tones [harmonics $times [lindex $tran [expr {2 * $code + 1}]] [lindex $tran [expr {2 * $code + 2}]] $ifreq $pole $start $periods]
         lassign [odd_terms [dict get $tones amplitude] [dict get $tones third] [dict get $tones fifth]] cubic quintic
 
-        # No servo corner until the VGA has its servo: modelfit::band takes over then.
         dict set fits $code [dict create \
-            gain $settled \
-            if_gain $at_if \
+            gain [dict get $band gain] \
+            if_gain [lindex $gains end] \
             pole $pole \
             cubic $cubic \
             quintic $quintic \
             limit [rising_limit $cubic $quintic [dict get $shape reach]] \
             offset [dict get $shape offset] \
             slope [dict get $shape slope] \
-            highpass 0.0 \
+            highpass [dict get $band highpass] \
             if_amplitude [dict get $tones amplitude] \
             third_db [signal::db [expr {abs([dict get $tones third])}] 1.0] \
             dc_cubic [dict get $shape cubic]]
@@ -728,8 +745,7 @@ proc modelfit::fit_corner {folder header netlist parameter_path} {
     set vga_folder [file join $folder vga]
     set drive [expr {$sfdr_amplitude * [dict get $front front_gain]}]
     decks::simulate $vga_folder vga "Bloss VGA at every code for the model" $header $netlist [vga_body [dict get $front rank2_level] $ifreq $drive]
-    set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_rising.dat] [file join $vga_folder vga_falling.dat] \
-        [file join $vga_folder vga_tran.dat] [file join $vga_folder vga_tran.par] $ifreq]
+    set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_transfer.dat] [file join $vga_folder vga_tran.dat] [file join $vga_folder vga_tran.par] $ifreq]
 
     set parameters [parameters $front $vga]
     write_parameters $parameter_path $parameters

@@ -11,6 +11,8 @@ model_sfdr reads the model 4096 times at a coherent tone near the L2C carrier, 1
 | Model SFDR at L2C, 4096 reads | 59.10 dB | 51.00 dB | 59.67 dB | 54.76 dB | 59.09 dB |
 | Model SFDR at L1, 4096 reads | 57.67 dB | 53.84 dB | 57.76 dB | 54.29 dB | 58.32 dB |
 
+These are from commit 707ed30, before the VGA's offset servo and its rework for L2C. On 1ba060a the L2C SFDR reads 60.00, 52.78, 59.54, 55.59 and 59.09 dB in the same order (note 'Model: the offset servo's high-pass').
+
 ## Gain at L2C against the transistors
 
 `make model-l2c` compares the model's top-code gain at 1227.6 MHz with the l1 deck's at `--at fin=1227.6e6 --at ctank=7.8p`, code 7, at every corner (`doc/runs/model-l2c.md`). The model reads high by 0.24 to 0.59 dB, most at ss_cold, where at L1 it reads high by 0.06 dB.

@@ -7,7 +7,7 @@ The model runs in Icarus 13 and Verilator 5.046, and the model benches require b
 - Verilator warns that a computed delay may be zero (ZERODLY) and stops. The benches build with `--sched-zero-delay`.
 - Icarus 13 cannot switch a `case` on a string and has no string `getc`. The parameter file is matched against names made with `$sformatf`.
 - Icarus sees the first value of a 4-state clock as a falling edge at time 0. The model ignores falling edges until the first rising one.
-- ngspice's `ac lin 2` from 100 kHz to the IF gave one point only. The VGA deck uses three and takes the first and the last.
+- ngspice's `ac lin 2` from 100 kHz to the IF gave one point only. The VGA deck's second AC run, which adds the IF to its sweep from 1 kHz, uses `ac lin 3` from 2 MHz and appends its three points to the same table.
 - The testbench wrote read times with 13 digits, so the last of 4096 reads lay 2 fs beyond the record that conversion::reads searched, and the SFDR bench stopped. Times are now written with 17 digits.
 
 With these fixes the two simulators draw the same jitter and agree to within 9e-13 of full scale over the l1 window and 1.2e-10 over the 4096 reads at tt. The remaining difference is rounding in the time values, which reaches the carrier's phase at 1575 MHz and grows with the length of the run. The benches fail when the two differ by more than 1e-9 of full scale.

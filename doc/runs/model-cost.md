@@ -31,3 +31,17 @@ The model bench is a third cheaper from the shorter windows and from running Ica
 In the after run at ss_cold, model_sfdr spent 34 s on the front end, 31 s on the VGA deck (3 s AC, 10 s transient, 18 s DC sweeps), 22 s building the model in Verilator and under 1 s in Icarus, and about 20 s in the model runs.
 
 Each pair was `signoff sim signoff/bloss.toml BENCH --corner CORNER` started at once in a copy of each tree, with the track-and-hold extracted and the other blocks schematic.
+
+## With the offset servo
+
+On commit 1ba060a the VGA deck runs two AC sweeps (1 kHz to 1 MHz at ten points a decade, and three points up to the IF) and one DC sweep where it ran one AC run and two DC sweeps. We ran the model benches at tt and ss_cold side by side in pairs, model at both corners and then model_sfdr at both, with `/usr/bin/time` around `signoff sim signoff/bloss.toml BENCH --corner CORNER` (track-and-hold extracted, other blocks schematic). The same spread from the machine's other load applies.
+
+| Bench, corner | User and system, s |
+|---|---|
+| model, tt | 159 |
+| model, ss_cold | 155 |
+| model_sfdr, tt | 74 |
+| model_sfdr, ss_cold | 78 |
+
+In the model_sfdr run at ss_cold the VGA deck took 18 s of wall time, where it took 31 s on 707ed30.
+

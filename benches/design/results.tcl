@@ -328,6 +328,12 @@ foreach {label row at} {
     "Model gain, code 7 (dB)" model_gain ""
     "Model less transistors, code 7 (dB)" model_agreement ""
     "Model SFDR, 4096 reads, 2 ps jitter (dB)" model_sfdr_stretch ""
+    "Model SFDR at L2C, 4096 reads, 2 ps jitter (dB)" model_sfdr_l2c ""
+    "Servo phase margin (deg)" servo_stability "code=7"
+    "Servo loop gain at 1 Hz (dB)" servo_dc_gain "code=7"
+    "IF high-pass corner, code 0 (kHz)" servo_highpass "code=0"
+    "IF high-pass corner, code 7 (kHz)" servo_highpass "code=7"
+    "Servo noise at 105 C (nV/rtHz)" servo_noise "temp=105"
 } {
     set cells {}
     foreach corner $corners {
@@ -346,6 +352,7 @@ foreach {label bench name} {
     "Model input 1 dB compression, code 7 (mV)" model input_p1db_code7_mv
     "Model track pole (GHz)" model track_pole_ghz
     "Model VGA pole, code 7 (MHz)" model vga_pole_code7_mhz
+    "Model high-pass corner, code 7 (kHz)" model highpass_code7_khz
 } {
     set cells {}
     foreach corner $corners {
@@ -353,6 +360,39 @@ foreach {label bench name} {
     }
     lappend lines "| $label | [join $cells { | }] |"
 }
+
+foreach {label bench run name} {
+    "Servo unity-gain frequency (kHz)" servo code_7 unity_khz
+    "Servo integrator at balance (V)" servo code_7 servo_vint_v
+} {
+    set cells {}
+    foreach corner $corners {
+        lappend cells [printed $folder $bench ${corner}_$run $name]
+    }
+    lappend lines "| $label | [join $cells { | }] |"
+}
+
+# L2C
+set l2c "ctank=7.8p fin=1227600000.0"
+lappend lines "" "## L2C at each corner" ""
+lappend lines "The tank before the IP is retuned for the band (ctank = 7.8 pF). The SFDR runs at 1227.65625 MHz at ss_cold only, and \`make l2c\` records the other corners." ""
+lappend lines "| Figure | [join $corners { | }] |"
+lappend lines "|---|[string repeat ---| [llength $corners]]"
+foreach {label row at} [list \
+    "Gain, code 7 (dB)" l2c_gain_top "code=7 $l2c" \
+    "IF (MHz)" l2c_function "code=7 $l2c" \
+    "Noise at 105 C (nV/rtHz)" l2c_noise "$l2c temp=105"] {
+    set cells {}
+    foreach corner $corners {
+        lappend cells [value $values $row [string trim "$corner $at"]]
+    }
+    lappend lines "| $label | [join $cells { | }] |"
+}
+set cells {}
+foreach corner $corners {
+    lappend cells [expr {$corner eq "ss_cold" ? [value $values l2c_sfdr "ss_cold ctank=7.8p fin=1227656250.0"] : "-"}]
+}
+lappend lines "| SFDR, code 0, 100 mV (dB) | [join $cells { | }] |"
 
 lappend lines "" "## Offset at the VGA input, code 7" ""
 lappend lines "| Corner, offset | Gain (dB) | Output cascode headroom (mV) | Output sink headroom (mV) |" "|---|---|---|---|"
@@ -368,15 +408,16 @@ foreach corner {ss_cold ss_hot} {
 }
 
 lappend lines "" "## Mismatch at tt, code 7" ""
-lappend lines "| Sample | Gain less typical (dB) | Output offset (mV) |" "|---|---|---|"
+lappend lines "The settled output offset is the operating point's, where the servo has settled, plus the change in the clocked record over the servo's least DC loop gain (100)." ""
+lappend lines "| Sample | Gain less typical (dB) | Settled output offset (mV) | Output offset in the clocked record (mV) |" "|---|---|---|---|"
 for {set sample 1} {$sample <= 16} {incr sample} {
-    lappend lines "| $sample | [value $values gain_top_mismatch "tt sample $sample"] | [printed $folder mismatch tt_sample_$sample output_offset_mv] |"
+    lappend lines "| $sample | [value $values gain_top_mismatch "tt sample $sample"] | [printed $folder mismatch tt_sample_$sample output_offset_mv] | [printed $folder mismatch tt_sample_$sample output_offset_clocked_mv] |"
 }
 
 if {$th_folder ne ""} {
     set th_values [read_values [file join $th_folder spec values.csv]]
     lappend lines "" "## Track-and-hold alone, extracted" ""
-    lappend lines "SFDR of the rank-2 output for 100 mV peak differential at 1575.46875 MHz over 128 samples, with the buffer, bias, phase generator and VGA as schematics around the drawn block." ""
+    lappend lines "SFDR of the rank-2 output for 100 mV peak differential at 1575.46875 MHz over 128 samples, with the buffer, bias and phase generator as schematics around the drawn block and a copy of the VGA's input devices as its load." ""
     lappend lines "| Figure | [join $corners { | }] |"
     lappend lines "|---|[string repeat ---| [llength $corners]]"
     set cells {}

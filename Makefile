@@ -5,7 +5,7 @@ CODE ?= 7
 GDS := build/layout/bloss_th.gds
 FINGERS := build/layout/bloss_th.fingers.spice
 
-.PHONY: l1 check unit sim results l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
+.PHONY: l1 check unit sim results cpu l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -34,9 +34,13 @@ unit:
 sim:
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Tables of the last whole sign-off run
+# Tables of the last whole sign-off run, and the minutes of each of its runs by bench
 results:
 	tclsh benches/design/results.tcl build/signoff/bloss doc/results.md build/signoff/bloss_th
+
+cpu:
+	tclsh benches/design/cpu.tcl build/signoff/bloss
+	tclsh benches/design/cpu.tcl build/signoff/bloss_th
 
 # Recorded runs outside CI
 l1-ss-hot:

@@ -7,6 +7,10 @@ FINGERS := build/layout/bloss_th.fingers.spice
 
 .PHONY: l1 check unit sim results cpu l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
 
+# The L1 carrier and tank, so that the L2C rows add no runs where a target names its own conditions
+L1 := --at fin=1575.42e6 --at ctank=4.662p
+L1_SFDR := --at fin=1575.46875e6 --at ctank=4.662p
+
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
 VDD_ss_cold := 1.08
@@ -20,7 +24,7 @@ VDD_ff_hot := 1.32
 # passes when the chain printed both figures, and fails when either is missing.
 l1: $(FINGERS)
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --at vdd=$(VDD_$(CORNER)) --out build/l1 | tee build/l1.log
+	$(SIGNOFF) sim $(CONFIG) l1 --corner $(CORNER) --at code=$(CODE) --at offset_mv=0 --at vdd=$(VDD_$(CORNER)) $(L1) --out build/l1 | tee build/l1.log
 	@grep -Eq '(^|[ ,])gain_db=-?[0-9]' build/l1.log && grep -Eq '(^|[ ,])if_mhz=[0-9]' build/l1.log
 
 # What CI runs.
@@ -44,7 +48,7 @@ cpu:
 
 # Recorded runs outside CI
 l1-ss-hot:
-	$(SIGNOFF) sim $(CONFIG) l1 --corner ss_hot --at code=7
+	$(SIGNOFF) sim $(CONFIG) l1 --corner ss_hot --at code=7 --at offset_mv=0 --at vdd=1.08 $(L1)
 
 vga-code0-ff-cold:
 	$(SIGNOFF) sim benches/design/design.toml vga --corner ff_cold --at code=0
@@ -57,13 +61,13 @@ convergence-tolerance: convergence-base-l1 convergence-tight-l1 convergence-base
 # A sim exits non-zero when any row misses at the forced conditions (gain_low at code 7, say),
 # so its status is ignored here and the comparison fails on a missing figure instead.
 convergence-base-l1: $(FINGERS)
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --out build/convergence/base_l1
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 $(L1) --out build/convergence/base_l1
 
 convergence-tight-l1: $(FINGERS)
 	-$(SIGNOFF) sim benches/design/convergence.toml l1 --corner tt --at code=7 --at offset_mv=0 --at vdd=1.2 --at tmax=10p --out build/convergence/tight_l1
 
 convergence-base-sfdr: $(FINGERS)
-	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt --out build/convergence/base_sfdr
+	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt $(L1_SFDR) --out build/convergence/base_sfdr
 
 convergence-tight-sfdr: $(FINGERS)
 	-$(SIGNOFF) sim benches/design/convergence.toml sfdr --corner tt --at tmax=10p --out build/convergence/tight_sfdr
@@ -91,13 +95,13 @@ window-runs: $(WINDOW_RUNS)
 $(WINDOWS)/l1-%.cpu: $(FINGERS)
 	@mkdir -p $(WINDOWS)
 	@$(TREE) > $(WINDOWS)/l1-$*.tree
-	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) l1 --corner $(call field,1,$*) --at code=7 --at offset_mv=0 --at vdd=$(VDD_$(call field,1,$*)) \
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) l1 --corner $(call field,1,$*) --at code=7 --at offset_mv=0 --at vdd=$(VDD_$(call field,1,$*)) $(L1) \
 		--at nsettle=$(call field,2,$*) --at nwin=$(call field,3,$*) --out $(WINDOWS)/l1-$* > $(WINDOWS)/l1-$*.log 2>&1
 
 $(WINDOWS)/sfdr-%.cpu: $(FINGERS)
 	@mkdir -p $(WINDOWS)
 	@$(TREE) > $(WINDOWS)/sfdr-$*.tree
-	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) sfdr --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/sfdr-$* > $(WINDOWS)/sfdr-$*.log 2>&1
+	-$(TIMED) $@ $(SIGNOFF) sim $(CONFIG) sfdr --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) $(L1_SFDR) --out $(WINDOWS)/sfdr-$* > $(WINDOWS)/sfdr-$*.log 2>&1
 
 $(WINDOWS)/th-%.cpu: $(FINGERS)
 	@mkdir -p $(WINDOWS)
@@ -154,7 +158,7 @@ codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 codes-%: $(FINGERS)
 	@mkdir -p build/codes
 	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) -j 4 --out build/codes/$*
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L1) -j 4 --out build/codes/$*
 
 # L2C at every code and corner, and its SFDR at the four corners that CI does not run, extracted.
 # The tank before the IP is retuned for the band. Statuses are ignored as in make codes.

@@ -63,10 +63,24 @@ In a .noise run of the VGA alone at tt and 105 C, code 7, the servo adds 20 nV/r
 | VGA alone, code 7, settled / at the IF, tt | 30.07 / 29.81 dB | 30.04 / 29.64 dB | |
 | Output offset, 3 sigma of 16 samples, tt | | 243.7 mV | at most 30 mV |
 
-The mismatch row is missed. The servo settles in the operating point, but the sampled offset of the front end only appears in the clocked transient, which is far shorter than the loop's time constant (note 'VGA servo: the mismatch run does not see the settled servo').
+The mismatch row was missed on that tree. The servo settles in the operating point, but the sampled offset of the front end only appears in the clocked transient, which is far shorter than the loop's time constant. The benches now give C1 the buffer's level in the operating point and read the settled offset (note 'VGA servo: the mismatch run did not see the settled servo').
 
 The code 7 and code 0 gains at tt each lose 0.18 dB. About 0.1 dB of it is the larger folding source and 0.1 dB the injection devices' capacitance on the fold nodes (note 'VGA: servo loading of the fold nodes'). The l1 bench still reads an output offset of about 7 mV at tt with no offset set. The operating point settles the servo with the track-and-hold in its DC state, and the difference between that and the clocked average is too slow for the 0.37 us transient to correct (the loop's time constant is 3.5 us).
 
+## With the reworked VGA
+
+The servo was merged with the VGA's rework for L2C (1.5 times the pair's current, loads of 34 um), with its sizes unchanged and the folding sources at 55 units and 7 for the servo's tail. The whole check on 01611b0 gave, at every corner:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 89.1 | 89.2 | 89.5 | 88.7 | 89.1 |
+| Loop gain at 1 Hz (dB) | 43.5 | 44.4 | 41.4 | 44.8 | 41.7 |
+| Unity-gain frequency (kHz) | 40.3 | 34.4 | 26.6 | 58.6 | 43.4 |
+| High-pass corner, code 0 / 7 (kHz) | 42.1 / 41.3 | 35.6 / 35.2 | 28.0 / 27.2 | 60.9 / 60.3 | 45.7 / 44.6 |
+| Servo noise at the IF, 105 C (nV/rtHz) | 0.65 | 0.73 | 0.73 | 0.58 | 0.58 |
+
+With 14 mV at the VGA input the sink and cascode keep at least 63.4 and 64.0 mV at ss_hot, 155.9 and 128.9 mV at ss_cold, and the gain 27.89 dB or more. The 16-sample run at tt gives a 3-sigma settled output offset of 17.9 mV. The corner is lower than on the first VGA because the lower load and larger pair changed g_inj R_eff, and it stays inside 10 to 300 kHz with a factor of 2.7 to spare at the low end.
+
 ## Runs
 
-The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF.
+The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted).

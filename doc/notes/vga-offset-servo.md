@@ -81,6 +81,10 @@ The servo was merged with the VGA's rework for L2C (1.5 times the pair's current
 
 With 14 mV at the VGA input the sink and cascode keep at least 63.4 and 64.0 mV at ss_hot, 155.9 and 128.9 mV at ss_cold, and the gain 27.89 dB or more. The 16-sample run at tt gives a 3-sigma settled output offset of 17.9 mV. The corner is lower than on the first VGA because the lower load and larger pair changed g_inj R_eff, and it stays inside 10 to 300 kHz with a factor of 2.7 to spare at the low end.
 
+## Range with the reworked VGA
+
+The reworked pair has about 1.5 times the gm, so an offset at the VGA input needs 1.5 times the correction current, while the servo's pair and vint's swing stayed as they were. With the offset of the l1 bench at -20 and +20 mV, code 7, ss_hot, the clocked output offset came out at 153 and -53 mV, against 1 to 15 mV at +-14 mV. Divided by the top-code gain, the servo runs out at about -16 and +19 mV there. A tail of 22 units and a pair of 60 um (with 4 more folding units) reached only -18 and +19 mV, because vint itself reaches the end of its swing, and it cost the cascode 30 mV of room at +14 mV through the output level, so it was not kept. The +-20 mV target of the plan therefore stands open at ss_hot on the pending list, while the 3-sigma offset (14 mV) and the rows built on it are met.
+
 ## Runs
 
-The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted).
+The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted). The range runs were `signoff sim signoff/bloss.toml l1 --corner ss_hot --at code=7 --at offset_mv=-20,20 --at vdd=1.08 --at fin=1575.42e6 --at ctank=4.662p` on the tree of 95eee16, and the same with the larger tail on a working copy of it.

@@ -96,8 +96,8 @@ xcmfb_tail cmtail ib vss vss sg13_lv_nmos w=168u l=2u ng=12 as=36.12p ad=31.92p 
 
 * OFFSET SERVO
 * The loop gain is T = A_f gm_int (g_inj R_eff) / (s C_int), with the follower gain A_f = 0.98,
-* gm_int = 0.95 uS, g_inj R_eff = 3.1 (the output's differential change for a change of vint,
-* fold-node loss included) and C_int = 10.1 pF at tt: 45 kHz unity gain, 30 to 65 kHz over the
+* gm_int = 0.95 uS, g_inj R_eff = 2.7 (the output's differential change for a change of vint,
+* fold-node loss included) and C_int = 10.1 pF at tt: 40 kHz unity gain, 27 to 59 kHz over the
 * corners. It enters after the input pair, so it does not move with the code. When R_L or the
 * fold current changes, rescale C_int or the integrator tail to keep the corner.
 

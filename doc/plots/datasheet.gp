@@ -1,5 +1,6 @@
 # Generates the datasheet's plots in doc/plots (gain_codes.png, sfdr_spectrum.png,
-# model_spectrum.png, noise_aliases.png) from the tables that `make plots` writes in build/plots.
+# model_spectrum.png, noise_aliases.png) from the tables that `make plots`, `make codes` and
+# `make l2c` write in build/plots.
 set terminal pngcairo size 640,400 font "sans,10" noenhanced
 set grid
 set key bottom right
@@ -10,8 +11,9 @@ set xlabel "Gain code"
 set ylabel "Conversion gain (dB)"
 set xrange [-0.3:7.3]
 set xtics 1
-set yrange [-2:30]
-plot for [corner=2:6] "build/plots/gain_codes.dat" using 1:corner with linespoints title columnheader(corner)
+set yrange [-2:32]
+plot for [corner=2:6] "build/plots/gain_codes.dat" using 1:corner with linespoints lc corner dt 1 title sprintf("L1, %s", columnhead(corner)), \
+     for [corner=2:6] "build/plots/gain_codes_l2c.dat" using 1:corner with linespoints lc corner dt 2 title sprintf("L2C, %s", columnhead(corner))
 
 # TRANSISTOR SPECTRUM
 set output "doc/plots/sfdr_spectrum.png"

@@ -1,64 +1,101 @@
 # Bloss
 
-Bloss is a subsampling downconverter for the L1 channel of a GNSS receiver on IHP SG13G2. It sits after the LNA and SAW filter, samples the 1575.42 MHz carrier with a 60 MHz clock, and delivers the carrier as a 15.42 MHz differential IF with at least 24 dB of conversion gain. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C.
+Bloss is a subsampling downconverter for GNSS receivers on IHP SG13G2. It sits after the LNA and SAW filter and samples the carrier with a 60 MHz clock: the GPS L1 carrier (1575.42 MHz) lands at a 15.42 MHz IF, and the L2C carrier (1227.6 MHz) at 27.6 MHz, each with at least 24 dB of conversion gain into a differential held output. Only the tank before the IP is retuned between the bands. It runs from one supply of 1.08 to 1.32 V over -40 to 105 C.
 
 ```
                +-----------+   +------------------ bloss_th ------------------+   +-----------+
   rfp, rfn --->| bloss_buf |-->| rank 1               rank 2                  |-->| bloss_vga |--> ifp, ifn
   (tank in     | NMOS SF   |   | bootstrapped NMOS -> body-tied PMOS SF,      |   | folded    |    0.5 pF
-   the bench)  +-----^-----+   | switch, C1, 0.3 V    PMOS switch, C2, 0.8 V  |   | cascode   |    a side
-                     |         +-------^--------------------^-----------------+   +-^------^--+
-                     |                 | p1, p1b            | p2b                   |      |
+   the bench)  +-----^-----+   | switch, C1, 0.3 V    PMOS switch, C2, 0.8 V  |   | cascode,  |    a side
+                     |         +-------^--------------------^-----------------+   | servo     |
+                     |                 | p1, p1b            | p2b                 +-^------^--+
   clk ---------------+--------> bloss_clk ------------------+             g2 g1 g0 -+      |
                 bloss_bias -- ibuf, ith, ivga --------------------------------------------+
 ```
 
-Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply.
+Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply. A gm-C servo inside the VGA senses its differential output and steers a small pair on the fold nodes, so the output offset falls to the servo's own (17.9 mV differential, 3 sigma) and the IF response gains a high-pass corner near 40 kHz.
 
 ## Results
 
-The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the release run, `signoff run --release` of `signoff/bloss.toml` and `signoff/bloss_th.toml` on commit 671ea3d (8 cores). Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. Per-corner tables are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit 643cbd6 with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. Per-corner tables are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.421 MHz | ff_hot | transistors | met |
-| Conversion gain, top code | at least 24 dB | 25.6 dB | ss_cold | transistors | met |
-| Conversion gain, lowest code | at most 6 dB | 3.4 dB | ff_cold | transistors | met |
-| Top-code spread from typical (26.8 dB) | within 2 dB | 1.2 dB | ss_cold | transistors | met |
-| Top-code gain, mismatch less typical | within 2 dB | +0.23 dB | tt, 16 samples | transistors | met |
-| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 53.0 dB | ss_cold | transistors | met |
-| Input noise at 105 C | at most 70 nV/rtHz | 54.4 nV/rtHz | ff | estimate | met |
-| Input noise, stretch | at most 50 nV/rtHz | 54.4 nV/rtHz | ff | estimate | missed (stretch) |
-| Power | at most 15 mW at tt | 11.3 mW | tt | transistors | met |
-| CMFB phase margin | at least 45 deg | 68 deg | ff_cold | transistors | met |
+| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.417 to 15.422 MHz | every corner | transistors | met |
+| Conversion gain, top code | at least 24 dB | 27.93 dB | ss_cold | transistors | met |
+| Conversion gain, lowest code | at most 6 dB | 4.07 dB | ff_cold | transistors | met |
+| Top-code spread from typical (29.07 dB) | within 2 dB | 1.14 dB | ss_cold | transistors | met |
+| Top-code gain, mismatch less typical | within 2 dB | +0.24 dB | tt, 16 samples | transistors | met |
+| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 54.9 dB | ss_cold | transistors | met |
+| Input noise at 105 C | at most 70 nV/rtHz | 53.4 nV/rtHz | ff | estimate | met |
+| Input noise, stretch | at most 50 nV/rtHz | 53.4 nV/rtHz | ff | estimate | missed (stretch) |
+| Power | at most 15 mW at tt | 12.63 mW | tt | transistors | met |
+| CMFB phase margin | at least 45 deg | 98.6 deg | tt | transistors | met |
 | Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA | ss_cold | transistors | met |
 | Phase order, periods of 16 with the ranks on together or a phase missing | 0 | 0 | every corner | transistors | met |
-| Model's top-code gain less the transistors' | within 0.5 dB | 0.09 dB | ss_cold | model | met |
-| Model SFDR, 4096 samples, 2 ps rms jitter | at least 50 dB | 47.1 dB | ss_cold | model | missed (stretch) |
-| Model's top-code gain | at least 24 dB | 25.7 dB | ss_cold | model | met (own row) |
-| Top-code gain with the 3-sigma offset (14 mV) at the VGA input | at least 24 dB | 24.9 dB | ss_hot | transistors | met (own row) |
-| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.777 and 0.826 V | ff_cold, ss_cold | transistors | met (own row) |
-| Rank-2 level at the crossings of supply and temperature | 0.7 to 0.9 V | 0.733 and 0.874 V | ff_hot at 1.08 V, ss_cold at 1.32 V | transistors | met (own rows) |
-| Largest gate-source or gate-drain voltage, bootstrap and rank-1 switch | at most 1.65 V | 1.351 V | ff_cold | transistors | met (own rows) |
+| Model's top-code gain less the transistors' | within 0.5 dB | 0.091 dB | ff_cold | model | met |
+| Model SFDR, 4096 samples, 2 ps rms jitter | at least 50 dB | 55.1 dB | ff_cold | model | met (stretch) |
+| Model's top-code gain | at least 24 dB | 27.97 dB | ss_cold | model | met (own row) |
+| L2C: IF from the L2C carrier | 27.5 to 27.7 MHz | 27.599 to 27.606 MHz | every corner | transistors | met (own row) |
+| L2C: conversion gain, top code | at least 24 dB | 25.12 dB | ss_cold | transistors | met (own row) |
+| L2C: SFDR, 100 mV, code 0, 128 samples at 1227.65625 MHz | at least 40 dB | 48.2 dB | ss_cold | transistors | met (own row) |
+| L2C: input noise at 27.6 MHz, 105 C | at most 70 nV/rtHz | 52.5 nV/rtHz | ff | estimate | met (own row) |
+| L2C: model SFDR, 4096 samples, 2 ps rms jitter | at least 40 dB | 52.8 dB | ss_cold | model | met (own row) |
+| Power within the second phase's budget | at most 13.5 mW at tt | 12.63 mW | tt | transistors | met (own row) |
+| Servo: 3-sigma output offset, code 7, 16 samples | at most 30 mV | 17.9 mV | tt | transistors | met (own row) |
+| Servo: loop phase margin | at least 60 deg | 88.7 deg | ff_cold | transistors | met (own row) |
+| Servo: loop gain at 1 Hz | at least 40 dB | 41.4 dB | ss_hot | transistors | met (own row) |
+| Servo: high-pass corner of the IF response, codes 0 and 7 | 10 to 300 kHz | 27.2 to 60.9 kHz | ss_hot, ff_cold | transistors | met (own row) |
+| Servo: input noise it adds at the IF, 105 C | at most 1 nV/rtHz | 0.73 nV/rtHz | ss | estimate | met (own row) |
+| Top-code gain with the 3-sigma offset (14 mV) at the VGA input | at least 24 dB | 27.89 dB | ss_cold | transistors | met (own row) |
+| VGA output sink and cascode above saturation with that offset | at least 20 mV | 63.4 and 64.0 mV | ss_hot | transistors | met (own rows) |
+| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.778 and 0.827 V | ff_cold, ss_cold | transistors | met (own row) |
+| Rank-2 level at the crossings of supply and temperature | 0.7 to 0.9 V | 0.734 and 0.875 V | ff_hot at 1.08 V, ss_cold at 1.32 V | transistors | met (own rows) |
+| Largest gate-source or gate-drain voltage, bootstrap and rank-1 switch | at most 1.65 V | 1.350 V | ff_cold | transistors | met (own rows) |
 | Phase gaps at half the supply, both edges | at least 0.3 ns | 0.48 ns | ff_cold | transistors | met (own rows) |
 | Track-and-hold alone, SFDR of the rank-2 output | at least 40 dB | 56.6 dB | ss_hot | transistors | met (its own configuration) |
 | Track-and-hold layout, DRC and LVS | no error, a match | none, 49 devices and 11 ports | | layout | met |
 
-The gain is the 15.42 MHz component of the continuous output over the amplitude at rfp minus rfn, so it includes the loss of the zero-order hold. The noise figure is an estimate: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks.
+The gains are the IF component of the continuous output over the amplitude at rfp minus rfn, so they include the loss of the zero-order hold (0.97 dB at 15.42 MHz, 3.27 dB at 27.6 MHz). The noise figures are estimates: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks.
 
-The offset row's 3-sigma offset comes from the tt mismatch run, whose output offsets spread by 145 mV at code 7, 14 mV at the VGA input. With that offset the gain holds (24.9 dB at ss_hot), but the VGA output sink and cascode leave saturation at the swing's peak at ss_hot (and the sink at ss_cold), which stays on the pending list. The next stage must be AC-coupled or cancel the offset (`doc/datasheet.md`).
+At L2C the chain loses 2.8 to 2.9 dB against L1 at the top code, most of it in the hold's sinc. The VGA was reworked for it: the input pair runs at 1.5 times its first current, the loads are 10 % shorter, and the VGA with its servo draws 3.98 mW of the chain's 12.64 mW at tt (`doc/notes/vga-l2c-gain.md`). `make l2c` records the L2C gain at every code and corner and its SFDR at the four corners that CI does not run (`doc/runs/l2c.md`), and `make codes` the same gains at L1 (`doc/runs/codes.md`).
 
-The real-number model (`model/bloss.sv`) is fitted at each corner from the model bench's own runs of the front end and of the VGA, and runs in Icarus and Verilator, which must agree. Its top-code gain is within 0.09 dB of the transistor chain at every corner. The planted faults are all caught in the release run: the bias core's degeneration resistor ten times too long (bias_startup), the VGA's loads at half length (the model's gain), the phase generator's rank-2 phases swapped at its pins (phase_order), and two C1 units left with floating top plates in the layout (LVS).
+The servo's integrator settles in every operating point, so each transient bench starts from its settled state. Its corner is far below the IF, and its loop gain, not the l1 record, takes out the offset that sampling adds once the clock runs. The mismatch bench therefore reads the settled output offset as the operating point's plus the clocked change over the servo's least DC loop gain, the bound that the own row servo_dc_gain holds (`doc/notes/vga-servo-mismatch-settling.md`).
+
+The real-number model (`model/bloss.sv`) is fitted at each corner from the model bench's own runs of the front end and of the VGA, which give its odd terms from a transient at the IF and the servo's high-pass from an AC sweep, and runs in Icarus and Verilator, which must agree. Its top-code gain is within 0.091 dB of the transistor chain at every corner, and its L2C gain within 0.42 dB (`make model-l2c`, `doc/runs/model-l2c.md`). The planted faults are the bias core's degeneration resistor ten times too long (bias_startup), the VGA's loads at half length (the model's gain, on model_sfdr, which fits the model without the transistor chain), the phase generator's rank-2 phases swapped at its pins (phase_order), the servo's sense polarity swapped (the servo's phase margin), and two C1 units left with floating top plates in the layout (LVS). All five are caught.
 
 There is no synthesised logic in the design. The only logic is the phase generator, built from transistors, and the gain code is three static pins, so there is no RTL, no reset test and no place-and-route flow. The model is a verification view, not a design source.
 
-The release run, `signoff run --release` on commit 671ea3d, ends with SIGNOFF PASS for both configurations: every locked and own row met at every corner, DRC, LVS and extraction of the track-and-hold, and all four planted faults caught. The two stretch rows are printed as missed and gate nothing (input noise 54.4 against 50 nV/rtHz, the model's SFDR 47.1 against 50 dB at ss_cold). `signoff/pending` keeps them with their figures, and vga_offset_headroom, the output stage's room with the 3-sigma offset, which three recorded attempts did not close.
+The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and the layout targets join the fingers of each device into one instance before simulation. signoff checks that the joined netlist matches the schematic and holds Magic's wiring capacitance. The other four blocks are not drawn yet.
 
-The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and `make layout` joins the fingers of each device into one instance before simulation. That netlist is the same circuit and ran about 1.8 times faster in one l1 run at tt on an early draft of the layout (5 min 21 s with the fingers apart, 2 min 57 s joined). signoff checks that it matches the schematic and holds Magic's wiring capacitance.
+The shortest bench of each block was also run outside CI at the crossings of the ranges (`doc/runs/crossings.md`, commit de599de, schematic, before the second phase). Two cases of the rank-2 level stay in CI as own rows.
 
-The shortest bench of each block was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures. The record is `doc/runs/crossings.md` (commit de599de, schematic), and every row is met there. The rank-2 level had missed at the first two of these (0.693 and 0.901 V) until the buffer's level was mended, so two own rows keep those cases in CI, at ff_hot with 1.08 V and at ss_cold with 1.32 V. The check on 50fd84f gives 0.733 and 0.874 V there, extracted.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the noise stretch row (53.4 nV/rtHz against 50), the servo's correction range at ss_hot (about -16 to +19 mV against the plan's +-20 mV), and the power-down pin and the drawing of the other four blocks, which the second phase adds next.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+### CI time
+
+The check on a clean clone of 643cbd6 took 35.5 minutes on 8 cores and 185 CPU minutes of user time (64 minutes and 354 CPU minutes on 1b0cd78), within this step's 40 minutes and 300 CPU minutes, and within the 200 CPU minutes that CI aims at, though not yet its 30 minutes. By its CPU time it would take about 95 minutes on 2 cores, which was not run. `tests/check` runs the two configurations side by side, the chain's on all cores but one and the track-and-hold's on two, and prints its own user time. The table gives every run of that check by bench, from its run folders (`make cpu`). Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The longest path is the sfdr runs (12.8 minutes at ff_cold), the track-and-hold's runs and its DRC.
+
+| Part | Bench | Runs | Minutes, all runs | Slowest run, minutes (run) |
+|---|---|---|---|---|
+| chain rows | clk | 5 | 1.4 | 0.3 (ff_cold) |
+| chain rows | cmfb | 5 | 0.1 | 0.0 (ff_hot) |
+| chain rows | l1 | 21 | 34.5 | 2.0 (ff_cold_code_7) |
+| chain rows | mismatch | 16 | 18.9 | 1.2 (tt_sample_10) |
+| chain rows | model | 5 | 15.8 | 3.6 (ff_cold) |
+| chain rows | model_sfdr | 5 | 10.2 | 2.1 (ff_cold) |
+| chain rows | noise | 10 | 1.2 | 0.2 (ss_cold_temp_105) |
+| chain rows | servo | 10 | 0.4 | 0.1 (ff_cold_code_7) |
+| chain rows | sfdr | 6 | 68.5 | 12.8 (ff_cold) |
+| chain rows | startup | 10 | 0.2 | 0.0 (ff_cold_ramp_us_100) |
+| fault_circuit_loop | startup | 10 | 0.3 | 0.1 (ff_cold_ramp_us_1) |
+| fault_circuit_model | model_sfdr | 5 | 16.5 | 3.8 (ss_hot) |
+| fault_logic | clk | 5 | 2.4 | 0.7 (ss_hot) |
+| fault_servo_polarity | servo | 5 | 0.3 | 0.1 (ss_hot_code_7) |
+| track-and-hold | DRC, LVS and extraction | 1 | 8.6 | 8.6 (DRC) |
+| track-and-hold rows | th | 5 | 41.8 | 9.3 (ff_cold) |
+
+The levers were a shorter settle before every record (2 or 3 clock periods for 6) and a shorter mismatch record (4 periods for 8), each within its bound at tt and ss_cold in `doc/runs/convergence.md` (recorded before the VGA's rework, and repeated at ss_cold on 643cbd6 in `doc/notes/bench-windows-reworked-vga.md`), a track-and-hold bench of its own that loads rank 2 with a copy of the VGA's input devices instead of the whole VGA (the same SFDR to 0.01 dB, 20 % less time), the model's fault aimed at model_sfdr, the model bench's Icarus check at code 7 only, and an ordering of the own rows that starts the L2C SFDR early. No corner, sample, row or fault was dropped. The l1 record keeps its 16 periods, because its headroom figures are the least over the record.
 
 ## Tools
 
@@ -70,37 +107,36 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 | Magic | the track-and-hold's layout script, its GDS and its extraction |
 | KLayout, and its Python module under `$PYTHON_EXE` | the rppd's EXTBlock layer in the GDS, the layout picture, and (through signoff) DRC |
 | netgen | LVS, through signoff |
-| Tcl 8.6 with tcllib and tcltest | the measurement scripts, the error budget, the finger merge and their tests |
+| Tcl 8.6 with tcllib and tcltest | the measurement scripts, the error budget, the finger merge, the records and their tests |
 | Icarus Verilog 13 and Verilator 5 | the real-number model, built and run by the model benches (Verilator through g++) |
 | GNU make | the targets below |
 | gnuplot | the datasheet's plots (`make plots`), not run by CI |
 
 ## Use
 
-The main job, the whole chain at the typical corner, printing gain and IF (CORNER and CODE may be set). It needs the layout, so run `make layout` first:
+The main job, the whole chain at the typical corner at L1, printing gain and IF (CORNER and CODE may be set). On a fresh clone it first draws and extracts the track-and-hold:
 
 ```
-make layout
 make l1
 ```
 
-`make l1` exits 0 when the chain ran and printed gain_db and if_mhz, and non-zero when either is missing. `signoff sim` also judges every l1 row at the code it is given, so at code 7 its table shows gain_low as missed, which is expected.
+`make l1` exits 0 when the chain ran and printed gain_db and if_mhz, and non-zero when either is missing. `signoff sim` also judges every l1 row at the code it is given, so at code 7 its table shows gain_low and the L2C rows as missed, which is expected.
 
-The whole check that CI runs, the measurement tests, the layout, and then sign-off on both configurations in `signoff/` side by side, ending with a line `N passed, N failed`:
+The whole check that CI runs, the measurement tests, the layout, and then sign-off on both configurations in `signoff/` side by side, ending with the check's user time and a line `N passed, N failed`:
 
 ```
 make check
 ```
 
-CI runs `.ci/run`, which installs Tcl, tcllib and make from Debian, checks that the tools of the machine are there (ngspice, Magic, netgen, KLayout, Icarus, Verilator, g++, signoff and the kit), and then runs `make check`. The release run took 72 minutes on 8 cores with the two configurations side by side (the chain's rows 48 minutes at -j 6, its faults 22 minutes, and the track-and-hold's configuration, with its DRC and its five 128-sample runs at -j 2, 62 minutes), so the check runs for about an hour, over the 30 minutes that CI aims at. The model benches and the model's fault added most of that, because each model run simulates the front end, the VGA and the transistor chain at its corner.
+CI runs `.ci/run`, which installs Tcl, tcllib and make from Debian, checks that the tools of the machine are there (ngspice, Magic, netgen, KLayout, Icarus, Verilator, g++, signoff and the kit), and then runs `make check`.
 
-The error budget prints its noise breakdown, the jitter-limited SNR at L1 and L2C, the gain line-up and the power of each block against the limits:
+The error budget prints its noise breakdown with the servo's share, the jitter-limited SNR at L1 and L2C, the gain line-up and the power of each block against the limits:
 
 ```
 make budget
 ```
 
-Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make crossings` (the shortest benches at the crossings of the corner ranges), `make convergence` (sfdr and l1 with a tolerance ten times tighter and half the time step), `make codes` (the gain at every code and corner), `make budget-runs` (the noise data and power split behind the budget), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make plots` redraws the datasheet's plots from the last whole sign-off run and `make codes` (it needs gnuplot), and `make layout-picture` redraws `doc/layout_th.png`.
+Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make l2c` (L2C at every code and corner and its SFDR outside ss_cold), `make codes` (the L1 gain at every code and corner), `make model-l2c` (the model's L2C gain against the transistors'), `make convergence` (the windows at tt and ss_cold, and sfdr and l1 with a tolerance ten times tighter and half the time step, in `convergence.md` and `tolerance.md`), `make crossings` (the shortest benches at the crossings of the corner ranges), `make budget-runs` (the noise data and power split behind the budget), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make results` and `make cpu` tabulate the last whole sign-off run, `make plots` redraws the datasheet's plots from it and from `make codes` and `make l2c` (it needs gnuplot), and `make layout-picture` redraws `doc/layout_th.png`.
 
 ## Layout of the repository
 

@@ -108,13 +108,13 @@ $(WINDOWS)/th-%.cpu: $(FINGERS)
 	@$(TREE) > $(WINDOWS)/th-$*.tree
 	-$(TIMED) $@ $(SIGNOFF) sim signoff/bloss_th.toml th --corner $(call field,1,$*) --at nsettle=$(call field,2,$*) --out $(WINDOWS)/th-$* > $(WINDOWS)/th-$*.log 2>&1
 
-# Shortest benches where the corner ranges cross, on 3 cores. A run that misses a row exits
+# Shortest benches where the corner ranges cross, on 6 cores. A run that misses a row exits
 # non-zero, so both statuses are ignored and the record shows the misses.
 crossings:
 	@mkdir -p build/crossings
 	@(git rev-parse --short HEAD && git status --porcelain -- circuits benches) > build/crossings/tree.txt
-	-$(SIGNOFF) run benches/design/crossings.toml -j 3 --out build/crossings/rows
-	-$(SIGNOFF) sim benches/design/crossings.toml vga --at code=0,7 -j 3 --out build/crossings/vga
+	-$(SIGNOFF) run benches/design/crossings.toml -j 6 --out build/crossings/rows
+	-$(SIGNOFF) sim benches/design/crossings.toml vga --at code=0,7 -j 6 --out build/crossings/vga
 	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md
 
 # Drawn track-and-hold under build/layout. Magic's GDS lacks the rppd's EXTBlock, added after.

@@ -68,7 +68,7 @@ There is no synthesised logic in the design. The only logic is the phase generat
 
 The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and the layout targets join the fingers of each device into one instance before simulation. signoff checks that the joined netlist matches the schematic and holds Magic's wiring capacitance. The other four blocks are not drawn yet.
 
-The shortest bench of each block was also run outside CI at the crossings of the ranges (`doc/runs/crossings.md`, commit de599de, schematic, before the second phase). Two cases of the rank-2 level stay in CI as own rows.
+The shortest bench of each block, the servo's bench among them, was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures (`make crossings` on commit 1f278dc, schematic, `doc/runs/crossings.md`). Every row is met there, the closest being the rank-2 level at 0.713 V (ff at 1.08 V and 105 C, code 0). Two cases of the rank-2 level stay in CI as own rows.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the noise stretch row (53.4 nV/rtHz against 50), the servo's correction range at ss_hot (about -16 to +19 mV against the plan's +-20 mV), and the power-down pin and the drawing of the other four blocks, which the second phase adds next.
 

@@ -7,9 +7,15 @@ FINGERS := build/layout/bloss_th.fingers.spice
 
 .PHONY: l1 check unit sim results cpu l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
 
-# The L1 carrier and tank, so that the L2C rows add no runs where a target names its own conditions
+# The L1 and L2C carriers and tanks, so that a target that names its own conditions gets no runs
+# of the other band's rows
 L1 := --at fin=1575.42e6 --at ctank=4.662p
 L1_SFDR := --at fin=1575.46875e6 --at ctank=4.662p
+L2C := --at fin=1227.6e6 --at ctank=7.8p
+L2C_SFDR := --at fin=1227.65625e6 --at ctank=7.8p
+
+# The commit and the changed sources, noted before a recorded run
+TREE = (git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits layout benches signoff model)
 
 # Corner supplies, so that rows run at another supply do not add runs to the main job
 VDD_tt := 1.2
@@ -81,7 +87,6 @@ SETTLES := 6 3
 WINDOW_RUNS := $(foreach corner,$(WINDOW_CORNERS),$(foreach window,$(L1_WINDOWS),$(WINDOWS)/l1-$(corner)-$(window).cpu) \
 	$(foreach settle,$(SETTLES),$(WINDOWS)/sfdr-$(corner)-$(settle).cpu $(WINDOWS)/th-$(corner)-$(settle).cpu))
 field = $(word $(1),$(subst -, ,$(2)))
-TREE = (git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits layout benches signoff)
 TIMED = /usr/bin/time -f %U -o
 
 convergence-windows:
@@ -112,7 +117,7 @@ $(WINDOWS)/th-%.cpu: $(FINGERS)
 # non-zero, so both statuses are ignored and the record shows the misses.
 crossings:
 	@mkdir -p build/crossings
-	@(git rev-parse --short HEAD && git status --porcelain -- circuits benches) > build/crossings/tree.txt
+	@$(TREE) > build/crossings/tree.txt
 	-$(SIGNOFF) run benches/design/crossings.toml -j 6 --out build/crossings/rows
 	-$(SIGNOFF) sim benches/design/crossings.toml vga --at code=0,7 -j 6 --out build/crossings/vga
 	tclsh benches/design/results.tcl -crossings build/crossings doc/runs/crossings.md
@@ -155,27 +160,29 @@ codes: codes-tt codes-ss_cold codes-ss_hot codes-ff_cold codes-ff_hot
 	@mkdir -p build/plots
 	tclsh benches/design/codes.tcl l1 build/codes doc/runs/codes.md build/plots/gain_codes.dat
 
+# Every code at one corner: $(1) the record's folder, $(2) the corner, $(3) the carrier
+define code_sweep
+	@mkdir -p build/$(1)
+	@$(TREE) > build/$(1)/$(2).tree
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $(2) --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$(2)) $(3) -j 4 --out build/$(1)/$(2)
+endef
+
 codes-%: $(FINGERS)
-	@mkdir -p build/codes
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/codes/$*.tree
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L1) -j 4 --out build/codes/$*
+	$(call code_sweep,codes,$*,$(L1))
 
 # L2C at every code and corner, and its SFDR at the four corners that CI does not run, extracted.
 # The tank before the IP is retuned for the band. Statuses are ignored as in make codes.
-L2C := --at fin=1227.6e6 --at ctank=7.8p
 l2c: l2c-tt l2c-ss_cold l2c-ss_hot l2c-ff_cold l2c-ff_hot l2c-sfdr
 	@mkdir -p build/plots
 	tclsh benches/design/codes.tcl l2c build/l2c doc/runs/l2c.md build/plots/gain_codes_l2c.dat
 
 l2c-%: $(FINGERS)
-	@mkdir -p build/l2c
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/$*.tree
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=0,1,2,3,4,5,6,7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L2C) -j 4 --out build/l2c/$*
+	$(call code_sweep,l2c,$*,$(L2C))
 
 l2c-sfdr: $(FINGERS)
 	@mkdir -p build/l2c
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/l2c/sfdr.tree
-	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt,ss_hot,ff_cold,ff_hot --at fin=1227.65625e6 --at ctank=7.8p -j 4 --out build/l2c/sfdr
+	@$(TREE) > build/l2c/sfdr.tree
+	-$(SIGNOFF) sim $(CONFIG) sfdr --corner tt,ss_hot,ff_cold,ff_hot $(L2C_SFDR) -j 4 --out build/l2c/sfdr
 
 # The datasheet's plots, from the last whole sign-off run (build/signoff/bloss) and make codes
 RUN := build/signoff/bloss/spec
@@ -188,7 +195,7 @@ plots:
 # Noise data and power split behind the error budget, tt, extracted track-and-hold, not run by CI
 budget-runs: $(FINGERS)
 	@mkdir -p build/budget
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches) > build/budget/tree.txt
+	@$(TREE) > build/budget/tree.txt
 	$(SIGNOFF) sim benches/design/budget.toml noise --corner tt --out build/budget/noise_tt
 	$(SIGNOFF) sim benches/design/budget.toml power --corner tt --out build/budget/power_tt
 
@@ -204,6 +211,6 @@ model-l2c: model-l2c-tt model-l2c-ss_cold model-l2c-ss_hot model-l2c-ff_cold mod
 
 model-l2c-%: $(FINGERS)
 	@mkdir -p $(MODEL_L2C)
-	@(git rev-parse --short HEAD && git status --porcelain --untracked-files=no -- circuits benches model) > $(MODEL_L2C)/$*.tree
+	@$(TREE) > $(MODEL_L2C)/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $* --out $(MODEL_L2C)/$*/model_sfdr
-	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=7 --at offset_mv=0 --at vdd=$(VDD_$*) --at fin=1227.6e6 --at ctank=7.8p --out $(MODEL_L2C)/$*/l1
+	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L2C) --out $(MODEL_L2C)/$*/l1

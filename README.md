@@ -74,7 +74,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ### CI time
 
-The check on a clean clone of 2a78450, the last one run, took 35.4 minutes on 8 cores and 192 CPU minutes of user time (64 minutes and 354 CPU minutes on 1b0cd78), within this step's 40 minutes and 300 CPU minutes, and within the 200 CPU minutes that CI aims at, though not yet its 30 minutes. Its figures are those of the check on 643cbd6 quoted above, to the last digit. By its CPU time it would take about 96 minutes on 2 cores, which was not run. `tests/check` runs the two configurations side by side, the chain's on all cores but one and the track-and-hold's on two, and prints its own user time. The table gives every run of that check by bench, from its run folders (`make cpu`). Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The longest path is the sfdr runs (13.8 minutes at ff_cold), the track-and-hold's runs and its DRC.
+The check on a clean clone of 2a78450 took 35.4 minutes on 8 cores and 192 CPU minutes of user time (64 minutes and 354 CPU minutes on 1b0cd78), within this step's 40 minutes and 300 CPU minutes, and within the 200 CPU minutes that CI aims at, though not yet its 30 minutes. Its figures are those of the check on 643cbd6 quoted above, to the last digit. By its CPU time it would take about 96 minutes on 2 cores, which was not run. `tests/check` runs the two configurations side by side, the chain's on all cores but one and the track-and-hold's on two, and prints its own user time. The table gives every run of that check by bench, from its run folders (`make cpu`). Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The longest path is the sfdr runs (13.8 minutes at ff_cold), the track-and-hold's runs and its DRC.
 
 | Part | Bench | Runs | Minutes, all runs | Slowest run, minutes (run) |
 |---|---|---|---|---|

@@ -9,7 +9,8 @@
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-xbias vdd 0 ibuf ith ivga bloss_bias
+.include lib/enable.sp
+xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xvga_load ivga ivga 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
@@ -35,7 +36,7 @@ xwith ith 0 cparasitic c=10f
 xwtp tp 0 cparasitic c=20f
 xwtn tn 0 cparasitic c=20f
 
-xclk vdd 0 clk p1 p1b p2 p2b bloss_clk
+xclk vdd 0 en clk p1 p1b p2 p2b bloss_clk
 xth vdd 0 inp inn tp tn p1 p1b p2 p2b ith bloss_th
 
 * THRESHOLD PROBES

@@ -6,7 +6,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibuf ith ivga bloss_bias
+xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xth_load ith ith vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The open copy takes a copy of the bias current.
@@ -15,6 +15,7 @@ fbias_copy 0 ivga3 vbias_split 1
 
 * CODE PINS AND INPUTS
 .include lib/codepins.sp
+.include lib/enable.sp
 vin in 0 0.8
 rin_p1 in inp1 1k
 rin_n1 in inn1 1k
@@ -29,8 +30,8 @@ cin_n2 inn2 0 1p
 * The loop gain T comes from Blackman's relation Z_closed = Z_open / (1 + T) at the
 * output common mode. Copy 2 has the gate of its common-mode pair held at the DC level
 * of copy 1, which opens the loop at that gate for AC.
-xclosed vdd 0 inp1 inn1 outp1 outn1 g2 g1 g0 ivga2 bloss_vga
-xopen vdd 0 inp2 inn2 outp2 outn2 g2 g1 g0 ivga3 bloss_vga
+xclosed vdd 0 en inp1 inn1 outp1 outn1 g2 g1 g0 ivga2 bloss_vga
+xopen vdd 0 en inp2 inn2 outp2 outn2 g2 g1 g0 ivga3 bloss_vga
 cl_p1 outp1 0 0.5p
 cl_n1 outn1 0 0.5p
 cl_p2 outp2 0 0.5p

@@ -6,7 +6,7 @@
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
-xbias vdd 0 ibuf ith ivga bloss_bias
+xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xth_load ith ith vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * The open copy and the signal copy take copies of the bias current.
@@ -17,6 +17,7 @@ fbias_signal 0 ivga3 vbias_split 1
 * CODE PINS AND INPUTS
 * Driven as rank 2 drives it: a held 1 pF with 1 kOhm behind it
 .include lib/codepins.sp
+.include lib/enable.sp
 vin in 0 0.8
 rin_p1 in inp1 1k
 rin_n1 in inn1 1k
@@ -37,9 +38,9 @@ cin_n3 inn3 0 1p
 * The loop gain T comes from Blackman's relation Z_closed = Z_open / (1 + T) at the
 * differential output. Copy 2 has its integrator output held at the DC level of copy 1,
 * which opens the loop there for AC. Copy 3 is closed and carries the IF response.
-xclosed vdd 0 inp1 inn1 outp1 outn1 g2 g1 g0 ivga1 bloss_vga
-xopen vdd 0 inp2 inn2 outp2 outn2 g2 g1 g0 ivga2 bloss_vga
-xsignal vdd 0 inp3 inn3 outp3 outn3 g2 g1 g0 ivga3 bloss_vga
+xclosed vdd 0 en inp1 inn1 outp1 outn1 g2 g1 g0 ivga1 bloss_vga
+xopen vdd 0 en inp2 inn2 outp2 outn2 g2 g1 g0 ivga2 bloss_vga
+xsignal vdd 0 en inp3 inn3 outp3 outn3 g2 g1 g0 ivga3 bloss_vga
 cl_p1 outp1 0 0.5p
 cl_n1 outn1 0 0.5p
 cl_p2 outp2 0 0.5p

@@ -5,7 +5,8 @@
 * SUPPLY RAMP
 vsup sup 0 pwl(0 0 {ramp_us*1u} {vdd})
 vpin sup vbias 0
-xbias vbias 0 ibuf ith ivga bloss_bias
+ren sup en 1k
+xbias vbias 0 en ibuf ith ivga bloss_bias
 
 * RECEIVING DIODES
 vbuf ibuf buf 0

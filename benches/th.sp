@@ -1,5 +1,6 @@
 * Bloss track-and-hold alone, SFDR of the held rank-2 output for a coherent tone
 .include lib/codepins.sp
+.include lib/enable.sp
 
 .param code=0 ain=100m fin=1575.46875e6 fclk=60e6 tck=1n
 .param ltank=2.10n ctank=4.662p ccouple=20p
@@ -40,10 +41,10 @@ vck ck 0 pulse(0 {vdd} {tck} 100p 100p {0.5/fclk-100p} {1/fclk})
 rck ck clk 50
 
 * BLOCKS
-xbias vdd 0 ibuf ith ivga bloss_bias
-xbuf vdd 0 rfp rfn bp bn ibuf bloss_buf
+xbias vdd 0 en ibuf ith ivga bloss_bias
+xbuf vdd 0 en rfp rfn bp bn ibuf bloss_buf
 xth vdd 0 bp bn tp tn p1 p1b p2 p2b ith bloss_th
-xclk vdd 0 clk p1 p1b p2 p2b bloss_clk
+xclk vdd 0 en clk p1 p1b p2 p2b bloss_clk
 xload vdd 0 tp tn g2 g1 g0 ivga vga_input
 
 * WIRE LOADS

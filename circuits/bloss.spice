@@ -1,12 +1,12 @@
 * Bloss top level
-.subckt bloss rfp rfn clk g2 g1 g0 ifp ifn vdd vss
+.subckt bloss rfp rfn clk en g2 g1 g0 ifp ifn vdd vss
 
 * BLOCKS
-xbias vdd vss ibuf ith ivga bloss_bias
-xbuf vdd vss rfp rfn bp bn ibuf bloss_buf
+xbias vdd vss en ibuf ith ivga bloss_bias
+xbuf vdd vss en rfp rfn bp bn ibuf bloss_buf
 xth vdd vss bp bn tp tn p1 p1b p2 p2b ith bloss_th
-xclk vdd vss clk p1 p1b p2 p2b bloss_clk
-xvga vdd vss tp tn ifp ifn g2 g1 g0 ivga bloss_vga
+xclk vdd vss en clk p1 p1b p2 p2b bloss_clk
+xvga vdd vss en tp tn ifp ifn g2 g1 g0 ivga bloss_vga
 
 * WIRE LOADS
 * Estimates for the wires between blocks, about 20 fF per 100 um of minimum metal. The
@@ -27,6 +27,7 @@ xwp1b p1b vss cparasitic c=10f
 xwp2 p2 vss cparasitic c=10f
 xwp2b p2b vss cparasitic c=10f
 xwck clk vss cparasitic c=10f
+xwen en vss cparasitic c=10f       ; enable pin
 xwibuf ibuf vss cparasitic c=10f   ; bias lines
 xwith ith vss cparasitic c=10f
 xwivga ivga vss cparasitic c=10f

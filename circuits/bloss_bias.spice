@@ -1,4 +1,4 @@
-.subckt bloss_bias vdd vss ibuf ith ivga
+.subckt bloss_bias vdd vss en ibuf ith ivga
 
 * CORE
 * PMOS mirror, long for output resistance

@@ -1,4 +1,4 @@
-.subckt bloss_buf vdd vss inp inn outp outn ib
+.subckt bloss_buf vdd vss en inp inn outp outn ib
 
 * BIAS MIRROR
 xdiode ib ib vss vss sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u ; two sink unit fingers

@@ -1,4 +1,4 @@
-.subckt bloss_clk vdd vss clk p1 p1b p2 p2b
+.subckt bloss_clk vdd vss en clk p1 p1b p2 p2b
 
 * INPUT
 xn_inv ckb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,4 +1,4 @@
-.subckt bloss_vga vdd vss inp inn outp outn g2 g1 g0 ib
+.subckt bloss_vga vdd vss en inp inn outp outn g2 g1 g0 ib
 
 * BIAS
 * NMOS unit 14u/2u at 20 uA, PMOS unit two 10u/1u fingers at 20 uA

@@ -8,17 +8,17 @@
 
 * TOP LEVEL WITH A SUPPLY PER BLOCK
 * The chain of circuits/bloss.spice, with each block's vdd through its own 0 V source.
-.subckt bloss rfp rfn clk g2 g1 g0 ifp ifn vdd vss
+.subckt bloss rfp rfn clk en g2 g1 g0 ifp ifn vdd vss
 vbias vdd vdd_bias 0
 vbuf vdd vdd_buf 0
 vth vdd vdd_th 0
 vclk vdd vdd_clk 0
 vvga vdd vdd_vga 0
-xbias vdd_bias vss ibuf ith ivga bloss_bias
-xbuf vdd_buf vss rfp rfn bp bn ibuf bloss_buf
+xbias vdd_bias vss en ibuf ith ivga bloss_bias
+xbuf vdd_buf vss en rfp rfn bp bn ibuf bloss_buf
 xth vdd_th vss bp bn tp tn p1 p1b p2 p2b ith bloss_th
-xclk vdd_clk vss clk p1 p1b p2 p2b bloss_clk
-xvga vdd_vga vss tp tn ifp ifn g2 g1 g0 ivga bloss_vga
+xclk vdd_clk vss en clk p1 p1b p2 p2b bloss_clk
+xvga vdd_vga vss en tp tn ifp ifn g2 g1 g0 ivga bloss_vga
 
 * WIRE LOADS
 xwrfp rfp vss cparasitic c=10f

@@ -6,11 +6,12 @@
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
-xbias vdd 0 ibuf ith ivga bloss_bias
+xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xth_load ith ith vdd vdd sg13_lv_pmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 
 .include ../lib/codepins.sp
+.include ../lib/enable.sp
 
 * INPUT
 * Driven as rank 2 drives it: a held 1 pF with about 1 kOhm behind it.
@@ -25,7 +26,7 @@ cinn inn 0 1p
 clp outp 0 0.5p
 cln outn 0 0.5p
 
-xvga vdd 0 inp inn outp outn g2 g1 g0 ivga bloss_vga
+xvga vdd 0 en inp inn outp outn g2 g1 g0 ivga bloss_vga
 
 .control
 ac dec 40 100k 1g

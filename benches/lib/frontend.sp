@@ -22,12 +22,13 @@ vck ck 0 pulse(0 {vdd} {tck} 100p 100p {0.5/fclk-100p} {1/fclk})
 rck ck clk 50
 
 .include codepins.sp
+.include enable.sp
 
 * LOAD
 clp ifp 0 0.5p
 cln ifn 0 0.5p
 
-xdut rfp rfn clk g2 g1 g0 ifp ifn vdd 0 bloss
+xdut rfp rfn clk en g2 g1 g0 ifp ifn vdd 0 bloss
 
 * C1 holds at the operating point, so a tie gives it the buffer's output with its offset. The
 * VGA's offset servo then settles on the chain's own offset, as it has after the clock has run

@@ -12,11 +12,11 @@
 * FRONT END
 * The chain of circuits/bloss.spice up to the VGA's input, with its wire estimates. The VGA is
 * left out so that the model's front end is fitted apart from the chain that it is compared with.
-.subckt bloss rfp rfn clk g2 g1 g0 ifp ifn vdd vss
-xbias vdd vss ibuf ith ivga bloss_bias
-xbuf vdd vss rfp rfn bp bn ibuf bloss_buf
+.subckt bloss rfp rfn clk en g2 g1 g0 ifp ifn vdd vss
+xbias vdd vss en ibuf ith ivga bloss_bias
+xbuf vdd vss en rfp rfn bp bn ibuf bloss_buf
 xth vdd vss bp bn tp tn p1 p1b p2 p2b ith bloss_th
-xclk vdd vss clk p1 p1b p2 p2b bloss_clk
+xclk vdd vss en clk p1 p1b p2 p2b bloss_clk
 xwrfp rfp vss cparasitic c=10f
 xwrfn rfn vss cparasitic c=10f
 xwbp bp vss cparasitic c=15f

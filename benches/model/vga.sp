@@ -37,7 +37,7 @@ esn7 sn7 cm dm 0 -0.5
 * One VGA with its own bias, driven as rank 2 drives it (a held 1 pF with about 1 kOhm
 * behind it) and loaded by 0.5 pF a side.
 .subckt vga_stage vdd sp sn outp outn g2 g1 g0
-xbias vdd 0 ibuf ith ivga bloss_bias
+xbias vdd 0 vdd ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xth_load ith ith vdd vdd sg13_lv_pmos w=18u l=0.3u ng=3 as=4.32p ad=4.32p ps=25.44u pd=25.44u
 rsp sp inp 1k
@@ -46,7 +46,7 @@ cinp inp 0 1p
 cinn inn 0 1p
 clp outp 0 0.5p
 cln outn 0 0.5p
-xvga vdd 0 inp inn outp outn g2 g1 g0 ivga bloss_vga
+xvga vdd 0 vdd inp inn outp outn g2 g1 g0 ivga bloss_vga
 .ends
 
 * CODES

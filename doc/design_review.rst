@@ -257,3 +257,74 @@ findings, and two from the review of the release, keep their numbers.
      - The fault is aimed at model_sfdr, which fits the model from its own front-end and
        VGA runs without the transistor chain, through the own row model_gain.
      - fault_circuit_model; the CPU table and the CI time in the README.
+
+Review of the servo and L2C as landed
+-------------------------------------
+
+The landed servo and L2C work was read by one reviewer from the netlists, the servo, mismatch,
+l1 and noise benches, their notes and the sign-off configuration, with the plan's power-down
+and drawing sections as the next steps. The mismatch bench's settled offset (the operating
+point's plus the clocked change over a loop gain of 100) was read and found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The integrator's tail is 0.24 uA on 10.1 pF, so vint slews at 24 mV/us. From a rail
+       (power-on, or a held integrator after a long power-down) the output offset took 22 to
+       40 us to come within 30 mV, and a code step from 0 to 7 with the 3-sigma offset 10 to
+       16 us, against a 3 us wake-up.
+     - serious
+     - C_int halved to 5.05 pF. An acquisition path, a wider integrator pair with its own
+       tail switched in beside the slow one, runs for about 1.5 us after en rises and at
+       power-on, timed by an rppd and MIM delay inside the VGA. vint is never preset from
+       servoref, whose divider is off while en is low.
+     - ACQUISITION_COVER
+   * - 23
+     - The VGA's devices alone cover about 26,000 um^2 and the drawn track-and-hold is 5.8
+       times its device area, so the whole IP does not fit 0.12 mm^2 without block budgets.
+     - serious
+     - Area budgets by block (track-and-hold 36,000 um^2 with C2 at 2 pF, VGA 45,000, buffer
+       12,000, bias 4,000, phase generator 3,000, top 20,000). C_int halved saves about
+       3,400 um^2. MIM may lie over the MOS arrays.
+     - the track-and-hold's area row (th_area) with the larger C2; the other blocks' area
+       rows come with their drawing (``signoff/pending``, drawn_blocks).
+   * - 24
+     - A 3 us clocked wake-up at five corners and both rails costs 170 to 190 CPU minutes,
+       against about 108 left under the 300-minute cap.
+     - serious
+     - The wake-up is split: a clocked chain of about 1 us with no RF at every corner for
+       the bias, the rank-2 level and the output common mode; the bias and the VGA alone,
+       unclocked, with vint at each rail, for the differential offset; one whole clocked
+       3 us run at ss_hot as a make target whose record shows that the split agrees.
+     - WAKE_COVER
+   * - 25
+     - The servo's own reference divider (about 200 kOhm) draws 6 to 7.4 uA in power-down,
+       which leaves about 2.6 uA of the 10 uA for all leakage at ff_hot.
+     - minor
+     - An NMOS foot switch on en, like the VGA's reference divider.
+     - the powered-down current row at every corner; the fault that leaves the VGA
+       divider's foot switch out.
+   * - 26
+     - servo_noise sums the servo's own devices but not the 7 folding units a side that
+       exist only for its injection tail, and does not run at L2C, where the weaker hold
+       refers the servo's noise about 1.3 times higher.
+     - minor
+     - Each folding source is split into its 55 and 7 units, and the servo's share counts
+       the 7. The row runs at the L2C carrier too.
+     - servo_noise and servo_noise_l2c at every corner.
+   * - 27
+     - The injection tail and the second folding source are not watched by l1, and a 14 mV
+       correction may take most of the tail's room at ss_hot. Two comments are stale (the
+       +-20 mV claim and the sense followers' 2 uA).
+     - minor
+     - l1 watches both with +-14 mV at the slow corners, in the sink and cascode headroom
+       figures. The comments follow the figures.
+     - headroom_sink_offset and headroom_cascode_offset at ss_cold and ss_hot, both
+       polarities.

@@ -3,6 +3,7 @@
 
 module bloss (
     input  logic       clk,
+    input  logic       en,            // low powers the chain down
     input  logic [2:0] code,
     input  real        rf_amplitude,  // rfp minus rfn, peak
     input  real        rf_frequency,
@@ -20,6 +21,7 @@ module bloss (
     real transfer_delay;   // sampling instant to the rank-2 step, s
     real rank2_gain;
     real rank2_offset;     // V, at the VGA input
+    real wake_time;        // s, en rising to a settled output
     real vga_gain[8];
     real vga_pole[8];      // Hz
     real vga_cubic[8];     // 1/V^2
@@ -41,6 +43,8 @@ module bloss (
     real target;
     real servo_start;      // the servo's low-pass of the output at update_time
     bit settled;           // set at the first rank-2 step
+    bit slept;             // set when en falls
+    real awake_at;         // s, when the output is settled again after en rose
 
     // $realtime is copied before any arithmetic, because Verilator 5.046 rounds it to whole
     // units inside a product.
@@ -116,7 +120,7 @@ module bloss (
     endfunction
 
     // PARAMETERS
-    localparam integer FRONT = 7;
+    localparam integer FRONT = 8;
     localparam integer COUNT = FRONT + 7 * 8;
 
     function automatic string parameter_name(input integer slot);
@@ -129,6 +133,7 @@ module bloss (
             4: return "transfer_delay";
             5: return "rank2_gain";
             6: return "rank2_offset";
+            7: return "wake_time";
             default: ;
         endcase
         case ((slot - FRONT) / 8)
@@ -182,6 +187,7 @@ module bloss (
         transfer_delay = values[4];
         rank2_gain = values[5];
         rank2_offset = values[6];
+        wake_time = values[7];
         for (k = 0; k < 8; k++) begin
             vga_gain[k] = values[FRONT + k];
             vga_pole[k] = values[FRONT + 8 + k];
@@ -192,6 +198,7 @@ module bloss (
             vga_highpass[k] = values[FRONT + 48 + k];
         end
         if (track_pole <= 0.0) $fatal(1, "%s: track_pole must be positive", path);
+        if (wake_time < 0.0) $fatal(1, "%s: wake_time must not be negative", path);
         for (k = 0; k < 8; k++) begin
             if (vga_pole[k] <= 0.0 || vga_limit[k] <= 0.0) $fatal(1, "%s: code %0d needs a positive pole and limit", path, k);
             if (vga_highpass[k] < 0.0 || vga_highpass[k] >= vga_pole[k]) $fatal(1, "%s: code %0d needs a high-pass corner from 0 to below its pole", path, k);
@@ -213,50 +220,76 @@ module bloss (
         target = 0.0;
         servo_start = 0.0;
         settled = 0;
+        slept = 0;
+        awake_at = 0.0;
         rf_in = 0.0;
         if_out = 0.0;
+    end
+
+    // POWER-DOWN
+    // en low drops the held samples and the servo's state, and the outputs sit at zero. After
+    // en rises the output is taken as unsettled, and reads zero, for the fitted wake-up time;
+    // the chain then starts as from its operating point. en high from time zero is awake.
+    function automatic bit awake();
+        return en && (!slept || now() >= awake_at);
+    endfunction
+
+    always @(negedge en) begin
+        slept = 1;
+        running = 0;
+        settled = 0;
+        held = 0.0;
+    end
+
+    always @(posedge en) begin
+        if (slept) awake_at = now() + wake_time;
     end
 
     // CLOCK EDGES
     // Rank 1 tracks while the clock is high and samples on its falling edge, late by the
     // phase generator's delay and jittered.
     always @(posedge clk) begin
-        track_start = now() + sample_delay;
-        running = 1;
+        if (awake()) begin
+            track_start = now() + sample_delay;
+            running = 1;
+        end
     end
 
     // A falling edge before the first rising one is the clock's first value, not an edge.
     always @(negedge clk) begin
         real edge_time;
         real sample_time;
-        if (running) begin
+        if (running && awake()) begin
             edge_time = now();
             sample_time = edge_time + sample_delay + jitter * gauss();
             held = rank1(sample_time);
             if (sample_time + transfer_delay <= edge_time) $fatal(1, "the rank-2 step falls before the clock edge");
             #((sample_time + transfer_delay - edge_time) * 1e9);
 
-            // The servo starts settled on the VGA's output at zero input, as the transistor
-            // benches start from an operating point that solves it before the clock runs. The
-            // offset that the clocked ranks add (rank2_offset) then decays with the corner.
-            if (!settled) begin
-                target = vga_gain[code] * compress(rank2_offset) + vga_offset[code];
-                start_level = target;
-                servo_start = vga_offset[code];
-                settled = 1;
-            end
+            // en may have fallen during the transfer.
+            if (awake()) begin
+                // The servo starts settled on the VGA's output at zero input, as the transistor
+                // benches start from an operating point that solves it before the clock runs. The
+                // offset that the clocked ranks add (rank2_offset) then decays with the corner.
+                if (!settled) begin
+                    target = vga_gain[code] * compress(rank2_offset) + vga_offset[code];
+                    start_level = target;
+                    servo_start = vga_offset[code];
+                    settled = 1;
+                end
 
-            // Rank 2 copies the held sample, and the VGA output heads for its new level.
-            servo_start = servo(sample_time + transfer_delay);
-            start_level = stage(sample_time + transfer_delay);
-            update_time = sample_time + transfer_delay;
-            target = vga_gain[code] * compress(rank2_gain * hold_gain * held + rank2_offset) + vga_offset[code];
+                // Rank 2 copies the held sample, and the VGA output heads for its new level.
+                servo_start = servo(sample_time + transfer_delay);
+                start_level = stage(sample_time + transfer_delay);
+                update_time = sample_time + transfer_delay;
+                target = vga_gain[code] * compress(rank2_gain * hold_gain * held + rank2_offset) + vga_offset[code];
+            end
         end
     end
 
     // OUTPUT
     always @(posedge strobe) begin
         rf_in = carrier(now());
-        if_out = vga(now());
+        if_out = (awake() && settled) ? vga(now()) : 0.0;
     end
 endmodule

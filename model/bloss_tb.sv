@@ -3,6 +3,7 @@
 
 module bloss_tb;
     bit clk;
+    bit en = 1'b1;
     bit strobe;
     logic [2:0] code;
     real amplitude;
@@ -19,12 +20,15 @@ module bloss_tb;
     real read_early;    // reads this long before the clock falls
     integer count;      // reads of a read run
     integer code_value;
+    real sleep_from;    // en low from here
+    real sleep_until;   // to here, when both are given
     string mode;
     string path;
     bit configured;
 
     bloss chain (
         .clk(clk),
+        .en(en),
         .code(code),
         .rf_amplitude(amplitude),
         .rf_frequency(frequency),
@@ -101,6 +105,23 @@ module bloss_tb;
         end
         $fclose(channel);
         $finish;
+    end
+
+    // POWER-DOWN WINDOW
+    initial begin
+        bit from_given;
+        bit until_given;
+        from_given = $value$plusargs("sleep_from=%f", sleep_from);
+        until_given = $value$plusargs("sleep_until=%f", sleep_until);
+        if (from_given != until_given) $fatal(1, "+sleep_from and +sleep_until go together");
+        if (from_given) begin
+            if (sleep_from <= 0.0 || sleep_until <= sleep_from) $fatal(1, "the power-down window must lie after time zero and end after it starts");
+            wait (configured);
+            wait_until(sleep_from);
+            en = 0;
+            wait_until(sleep_until);
+            en = 1;
+        end
     end
 
     // CLOCK

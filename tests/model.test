@@ -406,7 +406,7 @@ test parameters-1 {what is written is read back} -body {
     modelfit::write_parameters $path $parameters
     set back [modelfit::read_parameters $path]
     list [dict size $back] [near [dict get $back track_pole] 4.567e9 1.0] [near [dict get $back vga_gain_7] 30.0 1e-9]
-} -result {63 1 1}
+} -result {64 1 1}
 
 test parameters-2 {a missing file fails} -body {
     modelfit::read_parameters [file join $scratch none.par]
@@ -484,6 +484,36 @@ test icarus-4 {a parameter file with a name twice stops the model} -body {
     modelfit::waveform [list vvp -n $icarus] [file join $scratch twice] [file join $here cases model_twice.par] 7 10e-3 \
         {fclk 60e6 fin 1575.42e6 tck 1e-9 tstart 1.01e-7 nwin 8}
 } -returnCodes error -match glob -result {*vga_pole_2 is given twice*}
+
+# en low from 0.5 to 1 us with a wake-up time of 2 us: the output is zero from 0.5 to 3 us and
+# carries the same IF swing before and after.
+proc swing {times values from to} {
+    set largest 0.0
+    foreach t $times v $values {
+        if {$t >= $from && $t < $to} {
+            set largest [expr {max($largest, abs($v))}]
+        }
+    }
+    return $largest
+}
+
+test enable-1 {with en low and for the wake-up time after it rises the output is zero, and the swing returns after} -body {
+    set data [file join $scratch sleep.dat]
+    modelfit::simulate [list vvp -n $icarus] [file join $scratch sleep.log] [dict create \
+        parameters [file join $here cases model_closed_form.par] mode wave out $data code 7 \
+        amplitude 10e-3 frequency 1575.42e6 fclk 60e6 tck 1e-9 start 0.1e-6 stop 3.6e-6 step 0.5e-9 \
+        sleep_from 0.5e-6 sleep_until 1e-6]
+    lassign [signal::read_table $data 5] times rfp rfn ifp ifn
+    set before [swing $times $ifp 0.2e-6 0.5e-6]
+    set after [swing $times $ifp 3.2e-6 3.6e-6]
+    list [expr {$before > 0.05}] [swing $times $ifp 0.5e-6 3e-6] [near [expr {$after / $before}] 1.0 0.02]
+} -result {1 0.0 1}
+
+test enable-2 {a power-down window with one end only stops the model} -body {
+    modelfit::simulate [list vvp -n $icarus] [file join $scratch sleep_half.log] [dict create \
+        parameters [file join $here cases model_closed_form.par] mode wave out [file join $scratch sleep_half.dat] code 7 \
+        amplitude 10e-3 frequency 1575.42e6 fclk 60e6 tck 1e-9 start 0.1e-6 stop 0.2e-6 step 1e-9 sleep_from 0.5e-6]
+} -returnCodes error -match glob -result {*go together*}
 
 # Reads at the top code with and without jitter. The VGA output at each read is the last
 # sample's level within 1 %, so the difference of the two runs is the slope of the held carrier

@@ -70,6 +70,29 @@ proc decks::simulate {folder name title header netlist body} {
     return $log
 }
 
+# The one number that a log prints as "name = value". Fails when it is missing, printed twice
+# or not a number.
+proc decks::figure {log name} {
+    if {![file readable $log]} {
+        error "no simulation log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set values [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$" $text]
+    if {[llength $values] == 0} {
+        error "$log prints no $name"
+    }
+    if {[llength $values] > 2} {
+        error "$log prints $name more than once"
+    }
+    set value [lindex $values 1]
+    if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+        error "$log: $name is not a number ($value)"
+    }
+    return $value
+}
+
 # The header, the netlist and the folder that signoff gives a command bench.
 proc decks::environment {} {
     global env

@@ -14,7 +14,8 @@ namespace eval modelfit {
     variable sfdr_amplitude 100e-3 ;# rfp minus rfn, peak, of the model's SFDR rows
     variable agreement 1e-9    ;# largest difference between the simulators, of full scale
     variable window 8          ;# clock periods of the front-end and chain runs
-    variable front_names {buffer_gain track_pole hold_gain sample_delay transfer_delay rank2_gain rank2_offset}
+    variable wake_offset_mv 14 ;# at the VGA input, the 3-sigma offset, in the wake-up runs
+    variable front_names {buffer_gain track_pole hold_gain sample_delay transfer_delay rank2_gain rank2_offset wake_time}
     variable code_names {vga_gain vga_pole vga_cubic vga_quintic vga_limit vga_offset vga_highpass}
 }
 
@@ -729,6 +730,21 @@ proc modelfit::vga_body {level ifreq drive} {
     return "[decks::body [file join $root benches model vga.sp]]\n.param vin_cm=[format %.6f $level] fif=[format %.10e $ifreq] if_level=[format %.6e $drive]"
 }
 
+# The wake-up time: the longest from en rising to a settled differential output in the wake
+# deck of the bias and the VGA, with the integrator started at each rail.
+proc modelfit::wake {folder header netlist} {
+    variable root
+    variable wake_offset_mv
+    set longest 0.0
+    foreach rail {0 1} {
+        set run_folder [file join $folder rail_$rail]
+        set body "[decks::body [file join $root benches servo_wake.sp]]\n.param vint_start=$rail offset_mv=$wake_offset_mv"
+        set log [decks::simulate $run_folder servo_wake "Bloss VGA wake-up for the model" $header $netlist $body]
+        set longest [expr {max($longest, 1e-6 * [decks::figure $log wake_offset_settle_us])}]
+    }
+    return $longest
+}
+
 # Run the front end at the top code and the VGA at every code at the corner, under folder, and
 # fit the model. Returns a dict of front, vga, parameters (written to parameter_path) and run
 # (the front end's run parameters, those of l1.par).
@@ -747,6 +763,7 @@ proc modelfit::fit_corner {folder header netlist parameter_path} {
     decks::simulate $vga_folder vga "Bloss VGA at every code for the model" $header $netlist [vga_body [dict get $front rank2_level] $ifreq $drive]
     set vga [vga [file join $vga_folder vga_ac.dat] [file join $vga_folder vga_transfer.dat] [file join $vga_folder vga_tran.dat] [file join $vga_folder vga_tran.par] $ifreq]
 
+    dict set front wake_time [wake [file join $folder wake] $header $netlist]
     set parameters [parameters $front $vga]
     write_parameters $parameter_path $parameters
     return [dict create front $front vga $vga parameters $parameters run $run]

@@ -40,12 +40,12 @@ xdummypassp passgatep p1b passgatep vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p 
 xfollowerp vss c1p levelp levelp sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; 0.5 V source-gate
 xsourcep levelp pbias vdd vdd sg13_lv_pmos w=270u l=0.3u ng=45 as=52.2p ad=52.2p ps=293.4u pd=293.4u ; 0.3 mA, 15x
 xswitch2p outp p2b levelp vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; settles C2 within p2
-* 1 pF as four units of the common-centroid C2 array. A unit's side must be a
-* whole 10 nm for the generator to centre it on the grid, hence 12.88 by 12.89 um.
-xc2p1 outp vss cap_cmim w=12.88u l=12.89u
-xc2p2 outp vss cap_cmim w=12.88u l=12.89u
-xc2p3 outp vss cap_cmim w=12.88u l=12.89u
-xc2p4 outp vss cap_cmim w=12.88u l=12.89u
+* 2 pF as four units of the common-centroid C2 array. A unit's side must be a
+* whole 10 nm for the generator to centre it on the grid, hence 16.32 by 20.32 um.
+xc2p1 outp vss cap_cmim w=16.32u l=20.32u
+xc2p2 outp vss cap_cmim w=16.32u l=20.32u
+xc2p3 outp vss cap_cmim w=16.32u l=20.32u
+xc2p4 outp vss cap_cmim w=16.32u l=20.32u
 
 * RANK 1, NEGATIVE SIDE
 xswitchn c1n gn inn vss sg13_lv_nmos w=55u l=0.13u ng=11 as=11.2p ad=11.2p ps=64.48u pd=64.48u ; 15 Ohm at tt
@@ -72,9 +72,9 @@ xdummypassn passgaten p1b passgaten vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p 
 xfollowern vss c1n leveln leveln sg13_lv_pmos w=100u l=0.3u ng=10 as=22p ad=19p ps=124.4u pd=103.8u ; 0.5 V source-gate
 xsourcen leveln pbias vdd vdd sg13_lv_pmos w=270u l=0.3u ng=45 as=52.2p ad=52.2p ps=293.4u pd=293.4u ; 0.3 mA, 15x
 xswitch2n outn p2b leveln vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; settles C2 within p2
-* 1 pF as four units of the C2 array
-xc2n1 outn vss cap_cmim w=12.88u l=12.89u
-xc2n2 outn vss cap_cmim w=12.88u l=12.89u
-xc2n3 outn vss cap_cmim w=12.88u l=12.89u
-xc2n4 outn vss cap_cmim w=12.88u l=12.89u
+* 2 pF as four units of the C2 array
+xc2n1 outn vss cap_cmim w=16.32u l=20.32u
+xc2n2 outn vss cap_cmim w=16.32u l=20.32u
+xc2n3 outn vss cap_cmim w=16.32u l=20.32u
+xc2n4 outn vss cap_cmim w=16.32u l=20.32u
 .ends

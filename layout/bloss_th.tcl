@@ -185,21 +185,33 @@ proc up_to_m5 {u y} {
 # Common-centroid MIM array of 4 rows by 6 columns. The outer ring is dummies with
 # both plates on vss. The inner 2 by 4 is a checkerboard of the two sides, which
 # the mirror swaps. Top plates meet on a TopMetal2 line per side and row, and the
-# lines of a side join on a TopMetal2 collector at u = collect.
-proc mim_array {tag w l pitch bottom collect} {
-    set bw [expr {$w + 1.2}]
-    set bl [expr {$l + 1.2}]
-    set tw [expr {$w - 0.4}]
-    set tl [expr {$l - 0.4}]
-    for {set r 0} {$r < 4} {incr r} {
-        set y($r) [expr {$bottom + $bl / 2.0 + $r * $pitch}]
+# lines of a side join on a TopMetal2 collector at u = collect. Units stand gap
+# apart. A dummy is a unit unless a ring width is given, which then sets the
+# dummies' size across the ring.
+proc mim_array {tag w l gap bottom collect {ring ""}} {
+    set across_x [expr {$ring eq "" ? $w : $ring}]
+    set across_y [expr {$ring eq "" ? $l : $ring}]
+    set widths [list $across_x $w $w $w $w $across_x]
+    set heights [list $across_y $l $l $across_y]
+
+    # unit centres
+    set x(0) 0.0
+    for {set c 1} {$c < 6} {incr c} {
+        set before [expr {$c - 1}]
+        set x($c) [expr {$x($before) + ([lindex $widths $before] + [lindex $widths $c]) / 2.0 + $gap}]
     }
-    for {set c 0} {$c < 6} {incr c} {
-        set x($c) [expr {($c - 2.5) * $pitch}]
+    set shift [expr {($x(0) + $x(5)) / 2.0}]
+    for {set c 0} {$c < 6} {incr c} { set x($c) [expr {$x($c) - $shift}] }
+    set y(0) [expr {$bottom + ($across_y + 1.2) / 2.0}]
+    for {set r 1} {$r < 4} {incr r} {
+        set before [expr {$r - 1}]
+        set y($r) [expr {$y($before) + ([lindex $heights $before] + [lindex $heights $r]) / 2.0 + $gap}]
     }
+    foreach c {0 1 2 3 4 5} { set uw($c) [lindex $widths $c] }
+    foreach r {0 1 2 3} { set ul($r) [lindex $heights $r] }
     for {set r 0} {$r < 4} {incr r} {
         for {set c 0} {$c < 6} {incr c} {
-            place cap_cmim ${tag}_${r}_${c} $x($c) $y($r) w $w l $l
+            place cap_cmim ${tag}_${r}_${c} $x($c) $y($r) w $uw($c) l $ul($r)
         }
     }
 
@@ -207,13 +219,15 @@ proc mim_array {tag w l pitch bottom collect} {
     for {set r 0} {$r < 4} {incr r} {
         for {set c 0} {$c < 5} {incr c} {
             set c1 [expr {$c + 1}]
-            rect m5 [expr {$x($c) + $bw / 2.0}] [expr {$y($r) - 1.0}] [expr {$x($c1) - $bw / 2.0}] [expr {$y($r) + 1.0}]
+            rect m5 [expr {$x($c) + ($uw($c) + 1.2) / 2.0}] [expr {$y($r) - 1.0}] \
+                [expr {$x($c1) - ($uw($c1) + 1.2) / 2.0}] [expr {$y($r) + 1.0}]
         }
     }
     for {set r 0} {$r < 3} {incr r} {
         for {set c 0} {$c < 6} {incr c} {
             set r1 [expr {$r + 1}]
-            rect m5 [expr {$x($c) - 1.0}] [expr {$y($r) + $bl / 2.0}] [expr {$x($c) + 1.0}] [expr {$y($r1) - $bl / 2.0}]
+            rect m5 [expr {$x($c) - 1.0}] [expr {$y($r) + ($ul($r) + 1.2) / 2.0}] \
+                [expr {$x($c) + 1.0}] [expr {$y($r1) - ($ul($r1) + 1.2) / 2.0}]
         }
     }
 
@@ -221,13 +235,15 @@ proc mim_array {tag w l pitch bottom collect} {
     foreach r {0 3} {
         for {set c 0} {$c < 5} {incr c} {
             set c1 [expr {$c + 1}]
-            rect m6 [expr {$x($c) + $tw / 2.0}] [expr {$y($r) - 2.0}] [expr {$x($c1) - $tw / 2.0}] [expr {$y($r) + 2.0}]
+            rect m6 [expr {$x($c) + ($uw($c) - 0.4) / 2.0}] [expr {$y($r) - 2.0}] \
+                [expr {$x($c1) - ($uw($c1) - 0.4) / 2.0}] [expr {$y($r) + 2.0}]
         }
     }
     foreach c {0 5} {
         for {set r 0} {$r < 3} {incr r} {
             set r1 [expr {$r + 1}]
-            rect m6 [expr {$x($c) - 2.0}] [expr {$y($r) + $tl / 2.0}] [expr {$x($c) + 2.0}] [expr {$y($r1) - $tl / 2.0}]
+            rect m6 [expr {$x($c) - 2.0}] [expr {$y($r) + ($ul($r) - 0.4) / 2.0}] \
+                [expr {$x($c) + 2.0}] [expr {$y($r1) - ($ul($r1) - 0.4) / 2.0}]
         }
     }
 
@@ -266,7 +282,7 @@ set taps(p2) {0}   ;# p2 has no load here, only its port
 # C1 ARRAY
 # Collectors and vss tabs leave from the top corners, nearest the switch drains
 # and the follower gates and away from the phases.
-set c1 [mim_array c1 11.15 11.15 13.0 0.0 37.0]
+set c1 [mim_array c1 11.15 11.15 1.85 0.0 37.0]
 array set c1y [lindex $c1 1]
 foreach {side net} {-1 c1p 1 c1n} {
     lassign [lindex $c1 2] pos1 neg1 pos2 neg2
@@ -346,7 +362,10 @@ foreach {side s} {-1 p 1 n} {
 }
 
 # C2 ARRAY
-set c2 [mim_array c2 12.88 12.89 14.75 $top_y 56.5]
+# The dummy ring is 6 um across, because full-size dummies of the 2 pF units would
+# not fit the area. The inner units still see a dummy edge at the same gap.
+set c2 [mim_array c2 16.32 20.32 1.87 $top_y 56.5 6.0]
+array set c2x [lindex $c2 0]
 foreach {side net} {-1 outp 1 outn} {
     lassign [lindex $c2 2] pos1 neg1 pos2 neg2
     set low [expr {min($pos1, $neg1, $pos2, $neg2)}]
@@ -356,8 +375,8 @@ foreach {side net} {-1 outp 1 outn} {
     drop $net 56.5 $low
     set y [expr {$top_y - 2.5}]
     urect m5 30.0 $y 56.0 [expr {$top_y + 0.3}]                 ;# vss tab under the corner dummy
-    urect m6 33.875 $y 35.875 [expr {$top_y + 1.5}]             ;# dummy top plates to vss
-    ucut via5 34.875 [expr {$y + 1.0}] 0.62
+    urect m6 [expr {$c2x(5) - 1.0}] $y [expr {$c2x(5) + 1.0}] [expr {$top_y + 1.5}]   ;# dummy top plates to vss
+    ucut via5 $c2x(5) [expr {$y + 1.0}] 0.62
     drop vss 55.5 [expr {$y + 0.15}]
 }
 

@@ -362,8 +362,8 @@ foreach {side s} {-1 p 1 n} {
 }
 
 # C2 ARRAY
-# The dummy ring is 6 um across, because full-size dummies of the 2 pF units would
-# not fit the area. The inner units still see a dummy edge at the same gap.
+# The dummy ring is 6 um across, because dummies of the full unit size would not
+# fit the area. The inner units still see a dummy edge at the same gap.
 set c2 [mim_array c2 16.32 20.32 1.87 $top_y 56.5 6.0]
 array set c2x [lindex $c2 0]
 foreach {side net} {-1 outp 1 outn} {

@@ -60,3 +60,7 @@ The VGA was reworked for gain at the 27.6 MHz L2C IF and given an offset servo. 
 
 With the servo the output offset no longer takes room from the output stack: with 14 mV at the VGA input, the sink and the cascode keep 63 and 64 mV at the swing's peak at ss_hot. At tt the chain draws 12.64 mW, of which the VGA with its servo takes 3.97 mW (`make budget-runs` on b99508d, `budget/bloss.params`). The figures of every row are in the README and in `doc/results.md`.
 
+
+## Second phase: a larger C2
+
+C2 is now 2.0 pF a side, four 16.32 by 20.32 um MIM units in the same common-centroid array, whose dummy ring is 6 um across (doc/notes/sampler-c2.md). The follower, its source and the rank-2 switch are unchanged. The noise at 105 C fell to 45.2 to 46.0 nV/rtHz over the corners at L1 and 44.1 to 45.3 at L2C, so the stretch row is met at every corner. The error budget gives 44.68 nV/rtHz at tt, with rank 2 at 50 % of the noise power. The table in the noise section above is from the 1 pF C2. Rank 2 now settles with a time constant of 1.7 ns at ss_cold and leaves 1.4 % of each step when p2 ends, which costs about 0.18 dB of gain at L1 and 0.4 dB at L2C (l2c_gain_top 24.73 dB at ss_cold). The drawn track-and-hold is 32,636 um^2.

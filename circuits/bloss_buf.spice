@@ -34,6 +34,12 @@ xmirror pgate nbias vss vss sg13_lv_nmos w=4.5u l=0.25u ng=3 as=1.08p ad=1.08p p
 xpdiode pgate pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; low overdrive
 xpsource vcm pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; headroom at ss_cold
 
+* POWER-DOWN
+* With the bias off the level loop has no current, so vcm and the follower gates are pulled to vss.
+xn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
+xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_off vcm enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, low leakage on vcm while running
+
 * INPUT BIAS
 xrinp vcm inp vss rppd w=1u l=24u b=0 ; over 5 kOhm at bcs
 xrinn vcm inn vss rppd w=1u l=24u b=0 ; over 5 kOhm at bcs

@@ -5,7 +5,7 @@ CODE ?= 7
 GDS := build/layout/bloss_th.gds
 FINGERS := build/layout/bloss_th.fingers.spice
 
-.PHONY: l1 check unit sim results cpu l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c
+.PHONY: l1 check unit sim results cpu l1-ss-hot vga-code0-ff-cold convergence convergence-tolerance convergence-windows window-runs convergence-base-l1 convergence-tight-l1 convergence-base-sfdr convergence-tight-sfdr crossings layout layout-gds layout-picture codes l2c l2c-sfdr plots budget budget-runs model-l2c wake-ss-hot wake-ss-hot-ci wake-ss-hot-3us
 
 # The L1 and L2C carriers and tanks, so that a target that names its own conditions gets no runs
 # of the other band's rows
@@ -214,3 +214,22 @@ model-l2c-%: $(FINGERS)
 	@$(TREE) > $(MODEL_L2C)/$*.tree
 	-$(SIGNOFF) sim $(CONFIG) model_sfdr --corner $* --out $(MODEL_L2C)/$*/model_sfdr
 	-$(SIGNOFF) sim $(CONFIG) l1 --corner $* --at code=7 --at offset_mv=0 --at vdd=$(VDD_$*) $(L2C) --out $(MODEL_L2C)/$*/l1
+
+# Wake-up at ss_hot: the wake bench at its own length, as CI runs it, and for 3 us, with the
+# differential output offset at 3 us, extracted track-and-hold, not run by CI. Each sim's status
+# is ignored, so that a missed row still gets its record, which fails on a missing figure instead.
+WAKE := build/wake_ss_hot
+wake-ss-hot: wake-ss-hot-ci wake-ss-hot-3us
+	tclsh benches/design/wake.tcl $(WAKE) doc/runs/wake-ss-hot.md
+
+wake-ss-hot-ci: $(FINGERS)
+	@mkdir -p $(WAKE)
+	@$(TREE) > $(WAKE)/ci.tree
+	@rm -rf $(WAKE)/ci
+	-$(TIMED) $(WAKE)/ci.cpu $(SIGNOFF) sim $(CONFIG) wake --corner ss_hot --out $(WAKE)/ci > $(WAKE)/ci.log 2>&1
+
+wake-ss-hot-3us: $(FINGERS)
+	@mkdir -p $(WAKE)
+	@$(TREE) > $(WAKE)/3us.tree
+	@rm -rf $(WAKE)/3us
+	-$(TIMED) $(WAKE)/3us.cpu $(SIGNOFF) sim $(CONFIG) wake --corner ss_hot --at twake=3u --out $(WAKE)/3us > $(WAKE)/3us.log 2>&1

@@ -24,19 +24,19 @@ xn_kick gp kick gn vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68
 
 * POWER-DOWN
 xn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, threshold near mid-supply
 * gp to vdd and gn to vss turn the core and every mirror off, and the kick gate is held low.
 * Long devices keep their leakage off the running core at 105 C.
 xp_off gp en vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 16u/2u mirrors need no more
-xn_off gn enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_off gn enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; gn is a diode node, no more needed
 xn_hold kick enb vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; beats the open pull-up's leakage
 * The wide NMOS of the core and the ith output leaked 2.7 and 0.8 uA at ff_hot with the full
 * supply across them. A switch in series with each stacks the two off devices.
 xn_deg_switch gp en gpdeg vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 10 mV at 33 uA
-xn_th_switch ith en thdrain vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn_th_switch ith en thdrain vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as the core switch
 * Outputs to the rails, so that every receiving mirror sits at zero gate drive
-xn_off_buf ibuf enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_off_vga ivga enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_off_th ith en vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_off_buf ibuf enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, leaks nA into ibuf while running
+xn_off_vga ivga enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, leaks nA into ivga while running
+xp_off_th ith en vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, leaks nA into ith while running
 
 .ends bloss_bias

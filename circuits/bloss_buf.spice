@@ -37,7 +37,7 @@ xpsource vcm pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=
 * POWER-DOWN
 * With the bias off the level loop has no current, so vcm and the follower gates are pulled to vss.
 xn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, threshold near mid-supply
 xn_off vcm enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; long, low leakage on vcm while running
 
 * WAKE-UP
@@ -46,23 +46,23 @@ xn_off vcm enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 * For about 0.45 us after en rises, timed by an rppd and MIM delay, the source current is doubled
 * and the input resistors are bypassed. Every switch is open in operation.
 xn_enbuf enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-xp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the delay and the window gate
 xr_wake enbuf late vss rppd w=0.5u l=480u b=0 ; about 270 kOhm
 xc_wake late vss cap_cmim w=40u l=40u ; 2.4 pF, 0.64 us
-xn_lateb lateb late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xp_lateb lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_windowb_a windowb enbuf windowx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_windowb_b windowx lateb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp_windowb_a windowb enbuf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_lateb lateb late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, its slow input crosses once
+xp_lateb lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
+xn_windowb_a windowb enbuf windowx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of en and the delay not yet arrived
+xn_windowb_b windowx lateb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair at twice the minimum
+xp_windowb_a windowb enbuf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static loads only
 xp_windowb_b windowb lateb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_window window windowb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xn_window window windowb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the bypass NMOS gates only
 xp_window window windowb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * second source
 xboost boostd pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; a copy of xpsource
-xboost_switch vcm windowb boostd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+xboost_switch vcm windowb boostd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; under 10 mV at 39 uA, about 10 fF on vcm
 * resistor bypass, a few fF on each input when open
-xn_bypassp inp window vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp_bypassp inp windowb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn_bypassp inp window vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; passes the low levels early in the window
+xp_bypassp inp windowb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes vcm near its level
 xn_bypassn inn window vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp_bypassn inn windowb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

@@ -9,7 +9,7 @@ xp_inv ckb clk ckp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8
 
 * ENABLE
 xn_enb enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_enb enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS, threshold near mid-supply
 
 * PHASE 1
 * clk drives the gate directly to keep the p1 falling edge four stages from the pin, so en

@@ -60,3 +60,22 @@ The VGA was reworked for gain at the 27.6 MHz L2C IF and given an offset servo. 
 
 With the servo the output offset no longer takes room from the output stack: with 14 mV at the VGA input, the sink and the cascode keep 63 and 64 mV at the swing's peak at ss_hot. At tt the chain draws 12.64 mW, of which the VGA with its servo takes 3.97 mW (`make budget-runs` on b99508d, `budget/bloss.params`). The figures of every row are in the README and in `doc/results.md`.
 
+
+## Second phase: power-down
+
+en low turns the bias core off and holds the phases low. Each block has its own inverter for the complement of en.
+- In bloss_bias, gp is pulled to vdd and gn to vss, and the start-up pull-up is opened with its kick gate held low. The outputs go to the rails (ibuf and ivga to vss, ith to vdd), so that every receiving mirror sits at zero gate drive. A switch on en in series with the core's wide NMOS and with the ith device stacks two off devices, which took the core's leakage at ff_hot from 2.7 to 0.12 uA (doc/notes/powerdown-leakage.md).
+- In bloss_buf, vcm and so the follower gates are pulled to vss. For about 0.45 us after en rises, an rppd and MIM delay opens a window in which a second copy of the level source drives vcm and transmission gates bypass the input resistors, so that the source's coupling capacitors charge faster. Every switch of the window is open in operation.
+- In bloss_clk, the input inverter is a NOR with the complement of en, and en is a third input of the phase-1 NAND, because clk drives that NAND directly. Both phases then stay low whatever clk does. The gaps moved by at most 10 ps (1.02 and 1.10 ns at ss_cold, 0.48 and 0.52 ns at ff_cold).
+
+The powerdown bench takes the supply current with en low from a transient with the clock running, after an operating point with en low. The wake bench times the bias (within 1 %), the rank-2 level and the VGA output common mode (within 5 mV) from en rising to the end of the last clock period whose mean lies outside the band about the mean of the last 200 ns of a 2 us run. `make wake-ss-hot` runs the same bench for 3 us at ss_hot (doc/runs/wake-ss-hot.md).
+
+| Corner | Supply current, en low | Less the VGA's dividers | Bias | Rank-2 level | Output common mode |
+|---|---|---|---|---|---|
+| tt | 20.57 uA | 1.35 uA | 0.10 us | 1.63 us | 1.52 us |
+| ss_cold | 15.96 uA | 0.08 uA | 0.12 us | not settled in 2 us | not settled in 2 us |
+| ss_hot | 24.28 uA | 8.79 uA | 0.13 us | 1.72 us | 1.65 us |
+| ff_cold | 23.97 uA | 0.27 uA | 0.07 us | 1.50 us | 1.45 us |
+| ff_hot | 89.67 uA | 66.54 uA | 0.08 us | 1.22 us | 0.78 us |
+
+The currents come from the powerdown bench on 4f42f18 and the wake-up times from the wake bench on 6bdc1ef (tt, ss_cold, ss_hot, ff_cold) and 4f42f18 (ff_hot, whose circuits differ only in comments), track-and-hold extracted, the other blocks schematic. The VGA's two reference dividers stay on in this branch, and at ff_hot the VGA's own tails and folding sources leak about 64 uA, so the 10 uA row is not met yet. The rank-2 level wakes slowly because the buffer's level loop must recharge the coupling capacitors that the pulled-down vcm discharged (doc/notes/wake-rank2-level.md). The 3 us run at ss_hot puts the rank-2 level at 2.02 us and the output common mode at 1.82 us, with 0.26 and 0.05 mV of drift over its last 200 ns, so the 2 us run reads about 0.3 us short there and its settled level is 7.3 mV low. Its differential output offset at 3 us is -248 mV, because the servo in this branch still slews at 24 mV/us.

@@ -51,6 +51,8 @@ save @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vds] @n.xdut.xvga.xreplica_sink.ns
 save @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vds] @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vds] @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds] @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]
+save @n.xdut.xvga.xfold_n.nsg13_lv_pmos[vds] @n.xdut.xvga.xfold_n.nsg13_lv_pmos[vdss]
+save @n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos[vds] @n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos[vdss]
 save @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vds] @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vdss]
 save @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vds] @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vdss]
 save @n.xdut.xvga.xsink_p.nsg13_lv_nmos[vds] @n.xdut.xvga.xsink_p.nsg13_lv_nmos[vdss]
@@ -72,14 +74,17 @@ meas tran rank2_max_v max rank2_high from=$&tstart to=$&tend
 * HEADROOM
 * Drain-source voltage above saturation, least over the window, tightest device of each block.
 * The output stage is watched on both sides, because an offset lifts one side and drops the other.
+* The cascode figure takes both folding sources with the output cascodes, and the sink figure takes
+* the servo's injection tail with the output sinks.
 let buf = least(nmargin(@n.xdut.xbuf.xsinkp.nsg13_lv_nmos[vds], @n.xdut.xbuf.xsinkp.nsg13_lv_nmos[vdss]), pmargin(@n.xdut.xbuf.xpsource.nsg13_lv_pmos[vds], @n.xdut.xbuf.xpsource.nsg13_lv_pmos[vdss]))
 let th = least(pmargin(@n.xprobe_p.nsg13_lv_pmos[vds], @n.xprobe_p.nsg13_lv_pmos[vdss]), pmargin(@n.xprobe_n.nsg13_lv_pmos[vds], @n.xprobe_n.nsg13_lv_pmos[vdss]))
 let vga = least(nmargin(@n.xdut.xvga.xtail_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xtail_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xpair_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xpair_p.nsg13_lv_nmos[vdss]))
 let vga = least(vga, nmargin(@n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vds], @n.xdut.xvga.xreplica_sink.nsg13_lv_nmos[vdss]))
 let vga = least(vga, least(nmargin(@n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xcasn_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vds], @n.xdut.xvga.xcasn_n.nsg13_lv_nmos[vdss])))
-let vga = least(vga, pmargin(@n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds], @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]))
 let cascode = least(pmargin(@n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vds], @n.xdut.xvga.xcasp_p.nsg13_lv_pmos[vdss]), pmargin(@n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vds], @n.xdut.xvga.xcasp_n.nsg13_lv_pmos[vdss]))
+let cascode = least(cascode, least(pmargin(@n.xdut.xvga.xfold_p.nsg13_lv_pmos[vds], @n.xdut.xvga.xfold_p.nsg13_lv_pmos[vdss]), pmargin(@n.xdut.xvga.xfold_n.nsg13_lv_pmos[vds], @n.xdut.xvga.xfold_n.nsg13_lv_pmos[vdss])))
 let sink = least(nmargin(@n.xdut.xvga.xsink_p.nsg13_lv_nmos[vds], @n.xdut.xvga.xsink_p.nsg13_lv_nmos[vdss]), nmargin(@n.xdut.xvga.xsink_n.nsg13_lv_nmos[vds], @n.xdut.xvga.xsink_n.nsg13_lv_nmos[vdss]))
+let sink = least(sink, nmargin(@n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos[vds], @n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos[vdss]))
 let buf_mv = 1000*buf
 let th_mv = 1000*th
 let vga_mv = 1000*vga

@@ -139,6 +139,7 @@ let servo_power = servo_power + onoise_n.xdut.xvga.xservo_ref_top.nr1^2 + onoise
 let servo_power = servo_power + onoise_n.xdut.xvga.xservo_inj_p.nsg13_lv_nmos^2 + onoise_n.xdut.xvga.xservo_inj_n.nsg13_lv_nmos^2
 let servo_power = servo_power + onoise_n.xdut.xvga.xservo_deg_p.nr1^2 + onoise_n.xdut.xvga.xservo_deg_n.nr1^2
 let servo_power = servo_power + onoise_n.xdut.xvga.xservo_inj_tail.nsg13_lv_nmos^2
+let servo_power = servo_power + onoise_n.xdut.xvga.xfold_servo_p.nsg13_lv_pmos^2 + onoise_n.xdut.xvga.xfold_servo_n.nsg13_lv_pmos^2
 let servo_total = sqrt(servo_power[0])
 echo "servo_total $&servo_total" >> noise.par
 noise v(xdut.tp,xdut.tn) vsp lin 2 $&fif $&fif2

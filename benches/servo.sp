@@ -1,5 +1,5 @@
 * bloss_vga offset servo loop stability and IF high-pass corner
-.param code=7
+.param code=7 acquire=0
 
 .include ../circuits/bloss_bias.spice
 .include ../circuits/bloss_vga.spice
@@ -64,6 +64,13 @@ lbalance_1 balance1 xclosed.vint 1e12
 bbalance_3 balance3 0 v=0.73*v(vdd) + 0.4*tanh(2500*(v(outp3) - v(outn3)))
 lbalance_3 balance3 xsignal.vint 1e12
 
+* ACQUISITION
+* With acquire = 1, a 1 S conductance holds each copy's delayed enable low, which keeps its
+* timer in the acquisition state while en is high.
+gacquire_1 xclosed.endly 0 xclosed.endly 0 {acquire}
+gacquire_2 xopen.endly 0 xopen.endly 0 {acquire}
+gacquire_3 xsignal.endly 0 xsignal.endly 0 {acquire}
+
 * Differential test current
 iinj_p1 0 outp1 dc 0 ac 1
 iinj_n1 0 outn1 dc 0 ac 1 180
@@ -86,6 +93,8 @@ let tail = @n.xclosed.xservo_inj_tail.nsg13_lv_nmos[vds] - @n.xclosed.xservo_inj
 let tail_mv = 1000*tail
 set servo_vint = "$&vint"
 set servo_tail = "$&tail_mv"
+let acq_state = v(xclosed.acq)/v(vdd)
+set servo_acq = "$&acq_state"
 
 ac dec 50 1 1g
 let t = (v(outp2) - v(outn2))/(v(outp1) - v(outn1)) - 1
@@ -153,5 +162,6 @@ echo "dc_loop_gain_db = $&dc_gain"
 echo "highpass_khz = $&highpass"
 echo "servo_vint_v = $servo_vint"
 echo "servo_tail_headroom_mv = $servo_tail"
+echo "servo_acquire_state = $servo_acq"
 .endc
 .end

@@ -15,6 +15,9 @@
 ven enin 0 {vdd}
 vcode codein 0 pwl(0 0 {tstep} 0 {tstep+0.1n} {vdd})
 
+* As in the wake deck, a shunt of 1 TOhm on every node keeps the operating point of the nodes
+* between two off devices from failing at ss_cold.
+.option rshunt=1e12
 .tran 2n {tstop} 0 5n
 
 .control

@@ -16,6 +16,9 @@ ven enin 0 pwl(0 0 {ten} 0 {ten+0.1n} {vdd})
 vcode codein 0 {vdd}
 .ic v(xvga.vint)={vint_start*vdd}
 
+* Nodes between two off devices float with en low, where the operating point failed at ss_cold.
+* A shunt of 1 TOhm on every node lets it converge and moves the held vint by under 1 uV.
+.option rshunt=1e12
 .tran 2n {tstop} 0 5n
 
 .control

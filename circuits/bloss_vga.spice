@@ -117,8 +117,8 @@ xcmfb_tail cmtail ib vss vss sg13_lv_nmos w=168u l=2u ng=12 as=36.12p ad=31.92p 
 
 * OFFSET SERVO
 * The loop gain is T = A_f gm_int (g_inj R_eff) / (s C_int), with the follower gain A_f = 0.98,
-* gm_int = 0.95 uS, g_inj R_eff = 2.7 (the output's differential change for a change of vint,
-* fold-node loss included) and C_int = 5.05 pF at tt: 80 kHz unity gain. It enters after the
+* gm_int = 0.95 uS, g_inj R_eff = 3.3 (the output's differential change for a change of vint,
+* fold-node loss included) and C_int = 5.05 pF at tt: 96 kHz unity gain. It enters after the
 * input pair, so it does not move with the code. When R_L or the fold current changes, rescale
 * C_int or the integrator tail to keep the corner.
 
@@ -171,15 +171,16 @@ xservo_ref_top vdd servoref vss rppd w=0.5u l=104u b=0
 xservo_ref_bottom servoref servofoot vss rppd w=0.5u l=281u b=0
 xservo_ref_foot servofoot enh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; opens the divider while en is low
 xservo_ref_cap servoref vss cap_cmim w=52u l=52u ; 4 pF
-* The rppd degeneration takes g_inj from 1.8 to 0.97 mS, under the 1 mS that keeps the pair's noise
-* near 0.7 nV/rtHz at the VGA input, and widens the linear range. The pair corrects about -16 to
-* +19 mV at the VGA input at ss_hot, with vint between 0.57 and 1.0 V.
+* The rppd degeneration takes g_inj from 1.8 to about 1.2 mS and widens the linear range. In the clocked l1 bench the pair
+* corrects about -16 to +19 mV at the VGA input at ss_hot, where vint reaches the ends of its swing.
 xservo_inj_p foldp vint injp vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; L = 1u for the fold node's resistance
 xservo_inj_n foldn servoref injn vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xservo_deg_p injp injtail vss rppd w=2u l=3.5u b=0 ; about 490 Ohm
-xservo_deg_n injn injtail vss rppd w=2u l=3.5u b=0
-* Each folding source carries half of this tail more.
-xservo_inj_tail injtail ib vss vss sg13_lv_nmos w=210u l=2u ng=15 as=42p ad=42p ps=230u pd=230u ; 15 units, 326 uA at tt
+xservo_deg_p injp injtail vss rppd w=2u l=2.5u b=0 ; about 350 Ohm
+xservo_deg_n injn injtail vss rppd w=2u l=2.5u b=0
+* Each folding source carries half of this tail more. The tail runs at the sinks' third of the unit
+* density, and the degeneration is 350 Ohm, because with 490 Ohm and a tail at the unit density the
+* tail left saturation at ss_hot when the pair steered toward servoref (+14 mV at the VGA input).
+xservo_inj_tail injtail sinkg vss vss sg13_lv_nmos w=630u l=2u ng=45 as=120.75p ad=120.75p ps=661.25u pd=661.25u ; 15 units of current
 
 * ENABLE AND ACQUISITION TIMER
 * acq is high while en is high and the delayed en is still low, about 1.5 us after en rises,

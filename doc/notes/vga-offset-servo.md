@@ -4,10 +4,10 @@ The servo inside bloss_vga holds the differential DC at the output near zero, so
 
 ## Design
 
-- Two PMOS source followers (4u/1u, own well, 2 uA each from vbpl) lift outp and outn by about 0.44 V into the range of an NMOS pair. Each follower's gate is bootstrapped, so it adds about 5 fF to its output (Cgg of 26 fF at tt, gain 0.98).
-- The integrator is an NMOS pair (0.5u/40u, 0.12 uA a side, gm_int = 0.95 uS at tt) with a PMOS mirror load (8u/2u, weak inversion). Its output vint drives 10.1 pF of MIM to vss. The pair is long and strongly inverted, so its sources sit near 0.42 V at tt and vint can swing from about 0.63 V to vdd less 0.1 V.
+- Two PMOS source followers (4u/1u, own well, 1.67 uA each from vbpl) lift outp and outn by about 0.44 V into the range of an NMOS pair. Each follower's gate is bootstrapped, so it adds about 5 fF to its output (Cgg of 26 fF at tt, gain 0.98).
+- The integrator is an NMOS pair (0.5u/40u, 0.12 uA a side, gm_int = 0.95 uS at tt) with a PMOS mirror load (8u/2u, weak inversion). Its output reaches vint, on 5.05 pF of MIM to vss (10.1 pF before the wake-up rework), through a hold gate that opens while en is low. An acquisition pair runs beside it for about 1.5 us after en rises (note 'VGA servo: acquisition after en rises'). The pair is long and strongly inverted, so its sources sit near 0.42 V at tt and vint can swing from about 0.63 V to vdd less 0.1 V.
 - The injection pair (40u/1u, 490 Ohm of rppd in each source, 326 uA tail at tt) has its gates on vint and on a reference at 0.73 vdd, and its drains on foldp and foldn. Its degenerated gm is 0.97 mS a side. The reference comes from its own rppd divider with 4 pF on it.
-- Each folding source grew by 7 units (920 um), about the tail's half, so that the cascode current is what it was.
+- Each folding source has 7 more units (140 um), about the tail's half, so that the cascode current is what it was. They are separate instances (xfold_servo_p, xfold_servo_n), so that the noise deck counts them as the servo's.
 
 The polarity is set by the integrator: the output side of its pair has its gate on the outn follower, so vint rises when outp > outn, and the injection device on foldp then pulls more and lowers outp.
 
@@ -84,6 +84,18 @@ With 14 mV at the VGA input the sink and cascode keep at least 63.4 and 64.0 mV 
 ## Range with the reworked VGA
 
 The reworked pair has about 1.5 times the gm, so an offset at the VGA input needs 1.5 times the correction current, while the servo's pair and vint's swing stayed as they were. With the offset of the l1 bench at -20 and +20 mV, code 7, ss_hot, the clocked output offset came out at 153 and -53 mV, against 1 to 15 mV at +-14 mV. Divided by the top-code gain, the servo runs out at about -16 and +19 mV there. A tail of 22 units and a pair of 60 um (with 4 more folding units) reached only -18 and +19 mV, because vint itself reaches the end of its swing, and it cost the cascode 30 mV of room at +14 mV through the output level, so it was not kept. The +-20 mV target of the plan therefore stands open at ss_hot on the pending list, while the 3-sigma offset (14 mV) and the rows built on it are met.
+
+## Range at ss_hot, second attempt
+
+With the servo reworked for the wake-up we tried once more at ss_hot. A DC hand deck of bloss_bias and bloss_vga at code 7 (the wake deck with en high and an operating point for each offset) gives the output offset that the servo leaves:
+
+| Input offset | -20 mV | -18 mV | -16 mV | -14 mV | +14 mV | +16 mV | +18 mV | +20 mV |
+|---|---|---|---|---|---|---|---|---|
+| servoref at 0.73 vdd, as built (mV) | 145.3 | 91.3 | 49.6 | 22.9 | -19.0 | -32.1 | -50.5 | -74.7 |
+| vint (V) | 1.061 | 1.049 | 1.032 | 1.009 | 0.560 | 0.528 | 0.497 | 0.467 |
+| servoref at 0.71 vdd (mV) | 112.7 | 64.9 | 31.7 | | | -43.3 | -65.0 | -92.4 |
+
+The tree before the wake-up rework gave the same figures within 4 mV, so the hold gate and the idle acquisition path cost no range. A wider swing of vint is not to be had: at +-20 mV it already reaches 0.47 V, where the integrator pair leaves saturation, and 1.06 V, 20 mV under vdd. Moving servoref down to 0.71 vdd only traded one side for the other. What is left is more correction per volt of vint (less degeneration or a larger tail), which the servo's noise row, already missed, cannot afford, and which the first attempt showed costs cascode room. Two attempts are now recorded.
 
 ## Runs
 

@@ -171,8 +171,9 @@ xservo_ref_top vdd servoref vss rppd w=0.5u l=104u b=0
 xservo_ref_bottom servoref servofoot vss rppd w=0.5u l=281u b=0
 xservo_ref_foot servofoot enh vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; opens the divider while en is low
 xservo_ref_cap servoref vss cap_cmim w=52u l=52u ; 4 pF
-* The rppd degeneration takes g_inj from 1.8 to about 1.2 mS and widens the linear range. In the clocked l1 bench the pair
-* corrects about -16 to +19 mV at the VGA input at ss_hot, where vint reaches the ends of its swing.
+* The rppd degeneration takes g_inj from 1.8 to about 1.2 mS and widens the linear range. With
+* 490 Ohm the clocked l1 bench gave a range of about -16 to +19 mV at the VGA input at ss_hot,
+* where vint reaches the ends of its swing.
 xservo_inj_p foldp vint injp vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; L = 1u for the fold node's resistance
 xservo_inj_n foldn servoref injn vss sg13_lv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xservo_deg_p injp injtail vss rppd w=2u l=2.5u b=0 ; about 350 Ohm

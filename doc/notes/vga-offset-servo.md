@@ -95,7 +95,25 @@ With the servo reworked for the wake-up we tried once more at ss_hot. A DC hand 
 | vint (V) | 1.061 | 1.049 | 1.032 | 1.009 | 0.560 | 0.528 | 0.497 | 0.467 |
 | servoref at 0.71 vdd (mV) | 112.7 | 64.9 | 31.7 | | | -43.3 | -65.0 | -92.4 |
 
-The tree before the wake-up rework gave the same figures within 4 mV, so the hold gate and the idle acquisition path cost no range. A wider swing of vint is not to be had: at +-20 mV it already reaches 0.47 V, where the integrator pair leaves saturation, and 1.06 V, 20 mV under vdd. Moving servoref down to 0.71 vdd only traded one side for the other. What is left is more correction per volt of vint (less degeneration or a larger tail), which the servo's noise row, already missed, cannot afford, and which the first attempt showed costs cascode room. Two attempts are now recorded.
+The tree before the wake-up rework gave the same figures within 4 mV, so the hold gate and the idle acquisition path cost no range. A wider swing of vint is not to be had: at +-20 mV it already reaches 0.47 V, where the integrator pair leaves saturation, and 1.06 V, 20 mV under vdd. Moving servoref down to 0.71 vdd only traded one side for the other. What is left is more correction per volt of vint (less degeneration or a larger tail), which the servo's noise row, already missed, cannot afford, and which the first attempt showed costs cascode room. That was the second attempt.
+
+The third came from the injection tail's headroom (note 'VGA servo: the injection tail left saturation at ss_hot'): 350 Ohm of degeneration in place of 490 Ohm, with the tail at the sinks' density. In the same DC deck at ss_hot it left -34.8 and +71.5 mV at +20 and -20 mV (vint 0.51 and 1.04 V), and -22.0 and +38.6 mV at +-18 mV, so the range to 30 mV of residual grew from about +-15.5 to about +-17.5 mV there. It is kept, because the tail needed it, and three attempts are now recorded.
+
+## With C_int halved
+
+For the wake-up C_int is one 5.05 pF unit, the integrator is held while en is low, and an acquisition pair runs beside it for about 1.5 us after en rises (note 'VGA servo: acquisition after en rises'). With the 350 Ohm degeneration of the third range attempt, the servo bench gives:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 87.2 | 87.5 | 88.1 | 86.2 | 87.1 |
+| Phase margin in acquisition (deg) | 74.9 | 76.5 | 78.9 | 70.6 | 74.7 |
+| Unity-gain frequency (kHz) | 96.4 | 81.1 | 62.1 | 143.7 | 103.8 |
+| Unity gain in acquisition (MHz) | 3.48 | 2.69 | 2.22 | 5.20 | 3.89 |
+| Loop gain at 1 Hz (dB) | 45.5 | 46.2 | 42.9 | 47.1 | 43.4 |
+| High-pass corner, code 0 / 7 (kHz) | 102.8 / 100.8 | 85.5 / 84.5 | 66.6 / 64.6 | 152.4 / 150.7 | 111.8 / 109.0 |
+| Injection tail above saturation at balance (mV) | 243 | 208 | 111 | 370 | 244 |
+
+The corner stays inside 10 to 300 kHz with a factor of 2 to spare at the top. These come from `signoff sim signoff/bloss.toml servo -j 2` at the five corners on b09e01f, schematic.
 
 ## Runs
 

@@ -18,20 +18,22 @@ The integrator's 0.24 uA tail slews 5.05 pF at 48 mV/us, and vint may start from
 
 Both pairs drive the node integ, which reaches C_int through the hold gate. The gate's on-resistance in series with C_int adds a zero far above either unity-gain frequency. The acquisition pair is not preset from servoref, because that divider is open while en is low.
 
-We chose 10 uA against 20 uA because the phase margin in acquisition fell to 65 deg at tt with a 2u/2u pair on 20 uA (6.2 MHz unity gain). With 1u/2u on 10 uA it is 74 to 81 deg over the corners.
+We chose 10 uA against 20 uA because the phase margin in acquisition fell to 65 deg at tt with a 2u/2u pair on 20 uA (6.2 MHz unity gain). With 1u/2u on 10 uA it is 70.6 to 78.9 deg over the corners, with the injection pair's final 350 Ohm degeneration.
 
 ## Figures
 
-Servo bench, schematic, tree of this note. The acquisition rows hold the timer in its acquisition state through the bench's `acquire` parameter, a 1 S conductance from the delayed en to ground.
+Servo, wake and code-step benches on b09e01f, schematic. The acquisition rows hold the timer in its acquisition state through the bench's `acquire` parameter, a 1 S conductance from the delayed en to ground.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Phase margin in acquisition (deg) | 77.6 | 78.8 | 80.8 | 74.2 | 77.5 |
-| Unity gain in acquisition (MHz) | 2.90 | 2.28 | 1.89 | 4.24 | 3.23 |
-| Acquisition length, wake bench (us) | 1.47 | 1.80 | 1.81 | 1.18 | 1.17 |
+| Phase margin in acquisition (deg) | 74.9 | 76.5 | 78.9 | 70.6 | 74.7 |
+| Unity gain in acquisition (MHz) | 3.48 | 2.69 | 2.22 | 5.20 | 3.89 |
+| Acquisition length, wake bench (us) | 1.48 | 1.80 | 1.82 | 1.18 | 1.19 |
+| Wake-up of the offset, worst of both rails and polarities (us) | 0.89 | 1.45 | 1.02 | 0.79 | 0.62 |
+| Settling after a code step from 0 to 7, worst polarity (us) | 0.20 | 0.32 | 0.30 | 0.15 | 0.17 |
 
-The mean slope of vint from 10 to 90 % of its way from vss is 1.2 to 2.9 V/us at tt, ss_hot and the fast corners, and 0.65 to 0.87 V/us at ss_cold. Near vss the injection pair is off, so the output error, and with it the pair's drive, is small until vint comes within reach of servoref. The offset still settles within 1.5 us there.
+The wake row reads the time from en crossing 0.6 vdd until the differential output offset stays within 30 mV of its settled value, the mean of the run's last microsecond (the drift from the microsecond before is printed beside it, 0.2 to 1.3 mV). From vss, the mean slope of vint from 10 to 90 % of its way is 1.0 to 2.8 V/us at tt, ss_hot and the fast corners, and 0.70 to 0.85 V/us at ss_cold, against the 2 V/us that the tail could give. Near vss the injection pair is off, so the output error, and with it the pair's drive, is small until vint comes within reach of servoref. The offset still settles within 1.5 us there.
 
 ## Runs
 
-`signoff sim signoff/bloss.toml servo wake code_step -j 2` at the five corners, schematic. The bias block of this tree does not yet turn off with en, so the wake runs start with the bias core running and the VGA's own references footed off. After the merge the bias core's start adds to the times.
+`signoff sim signoff/bloss.toml servo -j 2` and `signoff sim signoff/bloss.toml wake code_step -j 2`, each at the five corners, on b09e01f, schematic (the wake and code-step sweep took about 4 minutes on two cores). The bias block of this tree does not yet turn off with en, so the wake runs start with the bias core running and the VGA's own references footed off. After the merge the bias core's start adds to the times.

@@ -97,7 +97,7 @@ With the servo reworked for the wake-up we tried once more at ss_hot. A DC hand 
 
 The tree before the wake-up rework gave the same figures within 4 mV, so the hold gate and the idle acquisition path cost no range. A wider swing of vint is not to be had: at +-20 mV it already reaches 0.47 V, where the integrator pair leaves saturation, and 1.06 V, 20 mV under vdd. Moving servoref down to 0.71 vdd only traded one side for the other. What is left is more correction per volt of vint (less degeneration or a larger tail), which the servo's noise row, already missed, cannot afford, and which the first attempt showed costs cascode room. That was the second attempt.
 
-The third came from the injection tail's headroom (note 'VGA servo: the injection tail left saturation at ss_hot'): 350 Ohm of degeneration in place of 490 Ohm, with the tail at the sinks' density. In the same DC deck at ss_hot it left -34.8 and +71.5 mV at +20 and -20 mV (vint 0.51 and 1.04 V), and -22.0 and +38.6 mV at +-18 mV, so the range to 30 mV of residual grew from about +-15.5 to about +-17.5 mV there. It is kept, because the tail needed it, and three attempts are now recorded.
+The third came from the injection tail's headroom (note 'VGA servo: the injection tail left saturation at ss_hot'): 350 Ohm of degeneration in place of 490 Ohm, with the tail at the sinks' density. In the same DC deck at ss_hot it left -34.8 and +71.5 mV at +20 and -20 mV (vint 0.51 and 1.04 V), and -22.0 and +38.6 mV at +-18 mV, so the range to 30 mV of residual grew from about +-15.5 to about +-17.5 mV there. It is kept, because the tail needed it, and three attempts are now recorded. In the clocked l1 bench at ss_hot, code 7, the output offset came out at 78.5 and -12.6 mV with -20 and +20 mV at the VGA input (153 and -53 mV before), so +20 mV is corrected and the negative side runs out near -18 mV.
 
 ## With C_int halved
 
@@ -117,4 +117,4 @@ The corner stays inside 10 to 300 kHz with a factor of 2 to spare at the top. Th
 
 ## Runs
 
-The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted). The range runs were `signoff sim signoff/bloss.toml l1 --corner ss_hot --at code=7 --at offset_mv=-20,20 --at vdd=1.08 --at fin=1575.42e6 --at ctank=4.662p` on the tree of 95eee16, and the same with the larger tail on a working copy of it.
+The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted). The range runs were `signoff sim signoff/bloss.toml l1 --corner ss_hot --at code=7 --at offset_mv=-20,20 --at vdd=1.08 --at fin=1575.42e6 --at ctank=4.662p` on the tree of 95eee16, and the same with the larger tail on a working copy of it. The clocked figures of the third attempt come from the same command on the tree after 7d55640, and its DC table from the wake deck changed by hand (en high, an operating point for each offset), kept outside the repository.

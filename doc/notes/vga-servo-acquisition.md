@@ -14,7 +14,7 @@ The integrator's 0.24 uA tail slews 5.05 pF at 48 mV/us, and vint may start from
 | Hold | xhold_n, xhold_p, 2u/0.13u | opens integ from vint (C_int) while en is low |
 | Timer | xtimer_res (rppd 0.5u/1055u, about 540 kOhm), xtimer_cap (MIM 52u/52u, 4 pF) | RC about 2.2 us, threshold near vdd/2 |
 | Logic | en inverter and buffer, inverter on the delayed en, NAND, inverter | acq = en and not delayed en |
-| Code-step retrigger | per bit: rppd 0.5u/100u, MIM 8u/8u, two inverters, an XOR, a 4u NMOS on the delayed en | a code change pulls the delayed en low for about 4 ns |
+| Code-step retrigger | per bit: rppd 0.5u/100u, MIM 8u/8u, two inverters, a transmission-gate XOR, a 4u NMOS on the delayed en | a code change pulls the delayed en low for about 4 ns |
 
 Both pairs drive the node integ, which reaches C_int through the hold gate. The gate's on-resistance in series with C_int adds a zero far above either unity-gain frequency. The acquisition pair is not preset from servoref, because that divider is open while en is low.
 

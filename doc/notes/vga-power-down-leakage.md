@@ -16,10 +16,10 @@ With the divider's foot left out (tests/faults/vga_divider_foot.patch) the same 
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| VGA supply current, en low, bias off (nA) | 33 | 12 | 206 | 75 | 1834 |
+| VGA supply current, en low, bias off (nA) | 33 | 12 | 206 | 74 | 1827 |
 
 At ff_hot the folding sources still leak 0.36 uA each into the fold nodes, whose paths to vss are all NMOS or the rppd loads, so the VGA stays above 1 uA there. It fits the 10 uA of the whole IP. Cutting it further would need a header on the folding sources, which carry 2.5 mA and have no room for one.
 
 ## Runs
 
-A hand deck of bloss_vga alone (en low, ib left open, vint preset to 0.6 V, current averaged over 2 to 3 us of a transient) run through `signoff sim` from build/ at each corner, schematic, kept outside the repository, on b09e01f. The bias block of this tree does not turn off with en yet, so the bias's own current is not in these figures.
+A hand deck of bloss_vga alone (en low, ib left open, vint preset to 0.6 V, current averaged over 2 to 3 us of a transient) run through `signoff sim` from build/ at each corner, schematic, kept outside the repository, on c85c19b (the fault figures on b09e01f). The bias block of this tree does not turn off with en yet, so the bias's own current is not in these figures.

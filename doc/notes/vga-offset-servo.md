@@ -4,10 +4,10 @@ The servo inside bloss_vga holds the differential DC at the output near zero, so
 
 ## Design
 
-- Two PMOS source followers (4u/1u, own well, 2 uA each from vbpl) lift outp and outn by about 0.44 V into the range of an NMOS pair. Each follower's gate is bootstrapped, so it adds about 5 fF to its output (Cgg of 26 fF at tt, gain 0.98).
-- The integrator is an NMOS pair (0.5u/40u, 0.12 uA a side, gm_int = 0.95 uS at tt) with a PMOS mirror load (8u/2u, weak inversion). Its output vint drives 10.1 pF of MIM to vss. The pair is long and strongly inverted, so its sources sit near 0.42 V at tt and vint can swing from about 0.63 V to vdd less 0.1 V.
+- Two PMOS source followers (4u/1u, own well, 1.67 uA each from vbpl) lift outp and outn by about 0.44 V into the range of an NMOS pair. Each follower's gate is bootstrapped, so it adds about 5 fF to its output (Cgg of 26 fF at tt, gain 0.98).
+- The integrator is an NMOS pair (0.5u/40u, 0.12 uA a side, gm_int = 0.95 uS at tt) with a PMOS mirror load (8u/2u, weak inversion). Its output reaches vint, on 5.05 pF of MIM to vss (10.1 pF before the wake-up rework), through a hold gate that opens while en is low. An acquisition pair runs beside it for about 1.5 us after en rises (note 'VGA servo: acquisition after en rises'). The pair is long and strongly inverted, so its sources sit near 0.42 V at tt and vint can swing from about 0.63 V to vdd less 0.1 V.
 - The injection pair (40u/1u, 490 Ohm of rppd in each source, 326 uA tail at tt) has its gates on vint and on a reference at 0.73 vdd, and its drains on foldp and foldn. Its degenerated gm is 0.97 mS a side. The reference comes from its own rppd divider with 4 pF on it.
-- Each folding source grew by 7 units (920 um), about the tail's half, so that the cascode current is what it was.
+- Each folding source has 7 more units (140 um), about the tail's half, so that the cascode current is what it was. They are separate instances (xfold_servo_p, xfold_servo_n), so that the noise deck counts them as the servo's.
 
 The polarity is set by the integrator: the output side of its pair has its gate on the outn follower, so vint rises when outp > outn, and the injection device on foldp then pulls more and lowers outp.
 
@@ -85,6 +85,36 @@ With 14 mV at the VGA input the sink and cascode keep at least 63.4 and 64.0 mV 
 
 The reworked pair has about 1.5 times the gm, so an offset at the VGA input needs 1.5 times the correction current, while the servo's pair and vint's swing stayed as they were. With the offset of the l1 bench at -20 and +20 mV, code 7, ss_hot, the clocked output offset came out at 153 and -53 mV, against 1 to 15 mV at +-14 mV. Divided by the top-code gain, the servo runs out at about -16 and +19 mV there. A tail of 22 units and a pair of 60 um (with 4 more folding units) reached only -18 and +19 mV, because vint itself reaches the end of its swing, and it cost the cascode 30 mV of room at +14 mV through the output level, so it was not kept. The +-20 mV target of the plan therefore stands open at ss_hot on the pending list, while the 3-sigma offset (14 mV) and the rows built on it are met.
 
+## Range at ss_hot, second attempt
+
+With the servo reworked for the wake-up we tried once more at ss_hot. A DC hand deck of bloss_bias and bloss_vga at code 7 (the wake deck with en high and an operating point for each offset) gives the output offset that the servo leaves:
+
+| Input offset | -20 mV | -18 mV | -16 mV | -14 mV | +14 mV | +16 mV | +18 mV | +20 mV |
+|---|---|---|---|---|---|---|---|---|
+| servoref at 0.73 vdd, as built (mV) | 145.3 | 91.3 | 49.6 | 22.9 | -19.0 | -32.1 | -50.5 | -74.7 |
+| vint (V) | 1.061 | 1.049 | 1.032 | 1.009 | 0.560 | 0.528 | 0.497 | 0.467 |
+| servoref at 0.71 vdd (mV) | 112.7 | 64.9 | 31.7 | | | -43.3 | -65.0 | -92.4 |
+
+The tree before the wake-up rework gave the same figures within 4 mV, so the hold gate and the idle acquisition path cost no range. A wider swing of vint is not to be had: at +-20 mV it already reaches 0.47 V, where the integrator pair leaves saturation, and 1.06 V, 20 mV under vdd. Moving servoref down to 0.71 vdd only traded one side for the other. What is left is more correction per volt of vint (less degeneration or a larger tail), which the servo's noise row, already missed, cannot afford, and which the first attempt showed costs cascode room. That was the second attempt.
+
+The third came from the injection tail's headroom (note 'VGA servo: the injection tail left saturation at ss_hot'): 350 Ohm of degeneration in place of 490 Ohm, with the tail at the sinks' density. In the same DC deck at ss_hot it left -34.8 and +71.5 mV at +20 and -20 mV (vint 0.51 and 1.04 V), and -22.0 and +38.6 mV at +-18 mV, so the range to 30 mV of residual grew from about +-15.5 to about +-17.5 mV there. It is kept, because the tail needed it, and three attempts are now recorded. In the clocked l1 bench at ss_hot, code 7, the output offset came out at 78.5 and -12.6 mV with -20 and +20 mV at the VGA input (153 and -53 mV before), so +20 mV is corrected and the negative side runs out near -18 mV.
+
+## With C_int halved
+
+For the wake-up C_int is one 5.05 pF unit, the integrator is held while en is low, and an acquisition pair runs beside it for about 1.5 us after en rises (note 'VGA servo: acquisition after en rises'). With the 350 Ohm degeneration of the third range attempt, the servo bench gives:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Phase margin (deg) | 87.2 | 87.5 | 88.1 | 86.2 | 87.1 |
+| Phase margin in acquisition (deg) | 74.9 | 76.5 | 78.9 | 70.6 | 74.7 |
+| Unity-gain frequency (kHz) | 96.4 | 81.1 | 62.1 | 143.7 | 103.8 |
+| Unity gain in acquisition (MHz) | 3.48 | 2.69 | 2.22 | 5.20 | 3.89 |
+| Loop gain at 1 Hz (dB) | 45.5 | 46.2 | 42.9 | 47.1 | 43.4 |
+| High-pass corner, code 0 / 7 (kHz) | 102.8 / 100.8 | 85.5 / 84.5 | 66.6 / 64.6 | 152.4 / 150.7 | 111.8 / 109.0 |
+| Injection tail above saturation at balance (mV) | 243 | 208 | 111 | 370 | 244 |
+
+The corner stays inside 10 to 300 kHz with a factor of 2 to spare at the top. These come from `signoff sim signoff/bloss.toml servo -j 2` at the five corners on b09e01f, schematic.
+
 ## Runs
 
-The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted). The range runs were `signoff sim signoff/bloss.toml l1 --corner ss_hot --at code=7 --at offset_mv=-20,20 --at vdd=1.08 --at fin=1575.42e6 --at ctank=4.662p` on the tree of 95eee16, and the same with the larger tail on a working copy of it.
+The servo figures come from `signoff sim signoff/bloss.toml servo -j 2` on 6988dac (schematic, 24 s wall and 43 CPU seconds for the ten runs). The l1 figures come from `signoff sim signoff/bloss.toml l1 --corner tt --at code=0,7 -j 2` and `signoff sim signoff/bloss.toml l1 --corner ss_hot,ss_cold --at code=7 --at offset_mv=-14,14 -j 2` on 5f1a662, whose circuits are those of 6988dac (VGA schematic, track-and-hold extracted; 1149 and 1248 CPU seconds, signoff also ran the vdd and offset combinations of the other rows). The CMFB margins come from `signoff sim signoff/bloss.toml cmfb -j 2` and the VGA gains from `signoff sim benches/design/design.toml vga --corner tt --at code=0,7`, both on 6988dac, and before from doc/results.md and 1b0cd78. The mismatch figure comes from `signoff sim signoff/bloss.toml mismatch --samples 16 -j 2` on 6988dac (1954 CPU seconds). The noise comes from `signoff sim signoff/bloss.toml noise --corner tt --at temp=105` on 5f1a662 and, for the value before, on 1b0cd78. The "before" headroom and gain with the offset are those of the release run on 671ea3d (doc/results.md). The range table and the noise split come from hand decks of bloss_bias and bloss_vga on the schematic, run through signoff sim from build/ and kept outside the repository. The range table ran on the working tree of 5f1a662 with C_int at 11.9 pF, which plays no part at DC. The noise split ran on an earlier working tree with the reference at 0.75 vdd and C_int at 11.9 pF. The figures with the reworked VGA come from `tests/check` on 01611b0 (8 cores, VGA schematic, track-and-hold extracted). The range runs were `signoff sim signoff/bloss.toml l1 --corner ss_hot --at code=7 --at offset_mv=-20,20 --at vdd=1.08 --at fin=1575.42e6 --at ctank=4.662p` on the tree of 95eee16, and the same with the larger tail on a working copy of it. The clocked figures of the third attempt come from the same command on the tree after 7d55640, and its DC table from the wake deck changed by hand (en high, an operating point for each offset), kept outside the repository.

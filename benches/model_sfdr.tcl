@@ -79,7 +79,8 @@ proc model_sfdr::main {} {
         lassign [modelfit::waveform [dict get $commands verilator] [file join $folder gain_$band] $parameter_path 7 $gain_amplitude $carrier_run] data parameter_file
         dict set figures $figure [dict get [conversion::figures $data $parameter_file] gain_db]
     }
-    signal::report $figures {sfdr_db output_mv sfdr_l2c_db output_l2c_mv gain_db gain_l2c_db}
+    dict set figures wake_us [expr {1e6 * [dict get $fit parameters wake_time]}]
+    signal::report $figures {sfdr_db output_mv sfdr_l2c_db output_l2c_mv gain_db gain_l2c_db wake_us}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

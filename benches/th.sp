@@ -45,7 +45,7 @@ xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf vdd 0 en rfp rfn bp bn ibuf bloss_buf
 xth vdd 0 bp bn tp tn p1 p1b p2 p2b ith bloss_th
 xclk vdd 0 en clk p1 p1b p2 p2b bloss_clk
-xload vdd 0 tp tn g2 g1 g0 ivga vga_input
+xload vdd 0 tp tn g2 g1 g0 ivga vdd vga_input
 
 * WIRE LOADS
 * The estimates of the top level, less the VGA's output
@@ -76,9 +76,11 @@ xwg0 g0 0 cparasitic c=5f
 * input pair's gates, whose charge depends on what sits on the sources: the tails, the
 * degeneration at the code, and the replica that sets the triode gates. The NMOS cascodes'
 * drains go to vdd in place of the fold, so that the pair's drains sit where they do in the VGA.
-.subckt vga_input vdd vss inp inn g2 g1 g0 ib
+* The reference unit's foot takes the VGA's buffered en, here vdd.
+.subckt vga_input vdd vss inp inn g2 g1 g0 ib enh
 xbias ib ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xbias_low vbpl ib vss vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xbias_low vbpl ib lowfoot vss sg13_lv_nmos w=14u l=2u ng=1 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xfoot_low lowfoot enh vss vss sg13_lv_nmos w=40u l=0.13u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xlow_ref vbpl vbpl vdd vdd sg13_lv_pmos w=240u l=1u ng=24 as=48.6p ad=45.6p ps=269.72u pd=249.12u
 
 xpair_p drainn inp srcp vss sg13_lv_nmos w=180u l=0.13u ng=12 as=38.7p ad=34.2p ps=215.16u pd=184.56u

@@ -14,7 +14,7 @@ namespace eval modelfit {
     variable sfdr_amplitude 100e-3 ;# rfp minus rfn, peak, of the model's SFDR rows
     variable agreement 1e-9    ;# largest difference between the simulators, of full scale
     variable window 8          ;# clock periods of the front-end and chain runs
-    variable wake_offset_mv 14 ;# at the VGA input, the 3-sigma offset, in the wake-up runs
+    variable wake_offset_mv -14 ;# at the VGA input, the 3-sigma offset of the slower polarity
     variable front_names {buffer_gain track_pole hold_gain sample_delay transfer_delay rank2_gain rank2_offset wake_time}
     variable code_names {vga_gain vga_pole vga_cubic vga_quintic vga_limit vga_offset vga_highpass}
 }

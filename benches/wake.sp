@@ -11,7 +11,7 @@
 * With en low, nodes that only leakage holds leave Newton's method without a solution, and the
 * operating point fell back to a transient one. A 10 GOhm shunt on every node (0.1 nA a volt) gives
 * them a DC path.
-.option rshunt=1e10
+.option rshunt=1e9
 
 * The step of the written record is 1/200 of a clock period, so that the post script averages
 * whole periods.

@@ -68,9 +68,11 @@ set bias_settled [dict get $settled bias]
 set bands [dict create bias [expr {0.01 * abs($bias_settled)}] rank2 5e-3 vga_cm 5e-3]
 set figures [dict create]
 set missing {}
+# A level that still drifts by more than half its band over the last 200 ns has no settled
+# value to be timed against, so it gets no figure either.
 dict for {name band} $bands {
     set time [wake_time [dict get $means $name] [dict get $settled $name] $band $period $en_at]
-    if {$time eq {}} {
+    if {$time eq {} || abs([dict get $drift $name]) > 0.5 * $band} {
         lappend missing ${name}_wake_us
     } else {
         dict set figures ${name}_wake_us $time
@@ -87,7 +89,8 @@ dict set figures offset_end_mv [expr {1e3 * [lindex [dict get $means offset] end
 signal::report $figures [dict keys $figures]
 puts [format "settled values over the last %d periods, wake-up from en at %.0f ns, record of %.2f us" \
     $last [expr {$en_at * 1e9}] [expr {[lindex $times end] * 1e6}]]
+# A wake-up still outside its band has no figure, so its row reads as not measured and fails,
+# while the others stand.
 if {[llength $missing]} {
-    puts stderr "still outside the band in the last period: [join $missing {, }]"
-    exit 1
+    puts "still outside the band in the last period, or drifting by over half of it, no figure: [join $missing {, }]"
 }

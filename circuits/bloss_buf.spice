@@ -43,10 +43,11 @@ xn_off vcm enb vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.
 * WAKE-UP
 * Waking, the loop must charge the source's coupling capacitors (40 pF in the benches) through
 * the input resistors, and 39 uA took vcm there at about 1 V/us, with the inputs 0.35 us behind.
-* For about 0.45 us after en rises, timed by an rppd and MIM delay, the source current is doubled
-* and the input resistors are bypassed. Every switch is open in operation.
+* For about 0.45 us after en rises, timed by an rppd and MIM delay, the source current is four times its own.
+* The input resistors are bypassed for about 1.1 us, by a second delay, so that the loop settles
+* with the inputs on vcm and they part at the same level. Every switch is open in operation.
 xn_enbuf enbuf enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; static, minimum
-xp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the delay and the window gate
+xp_enbuf enbuf enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the delays and the window gates
 xr_wake enbuf late vss rppd w=0.5u l=480u b=0 ; about 270 kOhm
 xc_wake late vss cap_cmim w=40u l=40u ; 2.4 pF, 0.64 us
 xn_lateb lateb late vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, its slow input crosses once
@@ -55,16 +56,25 @@ xn_windowb_a windowb enbuf windowx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.3
 xn_windowb_b windowx lateb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair at twice the minimum
 xp_windowb_a windowb enbuf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; static loads only
 xp_windowb_b windowb lateb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn_window window windowb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the bypass NMOS gates only
-xp_window window windowb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * second source
-xboost boostd pgate vdd vdd sg13_lv_pmos w=48u l=0.4u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; a copy of xpsource
-xboost_switch vcm windowb boostd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; under 10 mV at 39 uA, about 10 fF on vcm
+xboost boostd pgate vdd vdd sg13_lv_pmos w=144u l=0.4u ng=24 as=29.16p ad=27.36p ps=165.72u pd=153.12u ; three copies of xpsource
+xboost_switch vcm windowb boostd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u ; under 10 mV at 117 uA, about 30 fF on vcm
+* bypass window
+xr_bypass enbuf latebp vss rppd w=0.5u l=1200u b=0 ; about 670 kOhm
+xc_bypass latebp vss cap_cmim w=40u l=40u ; 2.4 pF, 1.6 us
+xn_latebpb latebpb latebp vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum, its slow input crosses once
+xp_latebpb latebpb latebp vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
+xn_bypassb_a bypassb enbuf bypassx vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND of en and the second delay not yet arrived
+xn_bypassb_b bypassx latebpb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bypassb_a bypassb enbuf vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp_bypassb_b bypassb latebpb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn_bypass bypass bypassb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives the bypass NMOS gates only
+xp_bypass bypass bypassb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * resistor bypass, a few fF on each input when open
-xn_bypassp inp window vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; passes the low levels early in the window
-xp_bypassp inp windowb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes vcm near its level
-xn_bypassn inn window vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xp_bypassn inn windowb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn_bypassp inp bypass vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; passes the low levels early in the window
+xp_bypassp inp bypassb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; passes vcm near its level
+xn_bypassn inn bypass vcm vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp_bypassn inn bypassb vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * INPUT BIAS
 xrinp vcm inp vss rppd w=1u l=24u b=0 ; over 5 kOhm at bcs

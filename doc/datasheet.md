@@ -10,8 +10,9 @@ Every figure below names its source: transistors (the chain with the track-and-h
 |---|---|---|---|
 | rfp, rfn | in | biased inside at 0.78 V (tt) through 5 kOhm or more | AC-couple the source. The benches drive 200 Ohm differential through a tank across the pins, 2.10 nH with 4.662 pF for L1 (Q 10) or 7.8 pF for L2C (Q 12.6) |
 | clk | in | CMOS, 0 to vdd, 60 MHz | benches use 100 ps edges through 50 Ohm. Rank 1 tracks while clk is high and samples on its falling edge |
+| en | in | CMOS, static | high runs the IP, low powers it down. The clock may keep running while en is low |
 | g2, g1, g0 | in | CMOS, static | gain code, g2 the most significant bit, 7 the top gain |
-| ifp, ifn | out | common mode 0.48 V (tt), 0.40 to 0.57 V over the corners | held IF, specified into 0.5 pF a side. Steps once a period, about 1 ns after clk falls |
+| ifp, ifn | out | common mode 0.48 V (tt), 0.40 to 0.57 V over the corners | held IF, specified into 0.5 pF a side. Steps once a period, about 1 ns after clk falls. Pulled to vss through the loads while en is low |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | |
 

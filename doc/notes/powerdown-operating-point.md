@@ -9,3 +9,9 @@ We added `.option rshunt` to both decks, which puts a resistor from every node t
 ## Runs
 
 `signoff sim signoff/bloss.toml powerdown --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on the working tree of 35dd1ef, track-and-hold extracted, the other blocks schematic. The operating points with other options were copies of the tt and ss_cold run decks with `.tran` replaced by `op`, kept outside the repository.
+
+## With the reworked VGA
+
+Once the VGA's power-down switches, its servo hold and its acquisition timer were merged with the other blocks, the wake bench's operating point fell back to a transient one again at ss_cold with 10 GOhm, after dynamic and true gmin stepping and source stepping had all failed. With 1 GOhm (1 nA a volt on each node) source stepping converged. The wake bench now uses 1 GOhm, which moves the held integrator by under 1 mV over the run (5 pF through 1 GOhm is a 5 ms time constant). The powerdown bench keeps 10 GOhm, where it converged at tt, ss_cold and ff_hot on the merged tree.
+
+`signoff sim signoff/bloss.toml wake --corner ss_cold` with 10 GOhm and, with `--at twake=20n` for the operating point alone, with 1 GOhm, on the merged tree after 349200c.

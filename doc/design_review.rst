@@ -285,7 +285,10 @@ point's plus the clocked change over a loop gain of 100) was read and found soun
        tail switched in beside the slow one, runs for about 1.5 us after en rises and at
        power-on, timed by an rppd and MIM delay inside the VGA. vint is never preset from
        servoref, whose divider is off while en is low.
-     - ACQUISITION_COVER
+     - servo_highpass, servo_stability and servo_dc_gain with the halved C_int;
+       servo_stability_acquire (the servo bench with the timer held in acquisition);
+       wake_offset (the bias and the VGA alone, vint at each rail, +-14 mV, every
+       corner); code_step_settle, whose figure the datasheet gives.
    * - 23
      - The VGA's devices alone cover about 26,000 um^2 and the drawn track-and-hold is 5.8
        times its device area, so the whole IP does not fit 0.12 mm^2 without block budgets.
@@ -303,7 +306,10 @@ point's plus the clocked change over a loop gain of 100) was read and found soun
        the bias, the rank-2 level and the output common mode; the bias and the VGA alone,
        unclocked, with vint at each rail, for the differential offset; one whole clocked
        3 us run at ss_hot as a make target whose record shows that the split agrees.
-     - WAKE_COVER
+     - wake_bias, wake_rank2_level and wake_output_cm (the clocked chain with no RF, 2 us,
+       every corner), wake_offset, and ``make wake-ss-hot`` (``doc/runs/wake-ss-hot.md``);
+       the CPU table in the README. wake_rank2_level and wake_output_cm have no figure at
+       ss_cold and stand in ``signoff/pending``.
    * - 25
      - The servo's own reference divider (about 200 kOhm) draws 6 to 7.4 uA in power-down,
        which leaves about 2.6 uA of the 10 uA for all leakage at ff_hot.

@@ -12,6 +12,11 @@
 
 vsup vdd 0 {vdd}
 
+* The acquisition path's idle nodes and the code-step retrigger leave nodes between two off
+* devices, where the operating point of the eight copies failed at ss_cold. A 1 TOhm shunt on
+* every node (1 pA a volt) lets it converge and moves no fitted figure.
+.option rshunt=1e12
+
 * INPUT
 * One differential source drives all eight copies about the rank-2 level, each through its own
 * gain, so that the transient can drive every code to the same output swing.

@@ -10,10 +10,12 @@ Bloss is a subsampling downconverter for GNSS receivers on IHP SG13G2. It sits a
                      |         +-------^--------------------^-----------------+   | servo     |
                      |                 | p1, p1b            | p2b                 +-^------^--+
   clk ---------------+--------> bloss_clk ------------------+             g2 g1 g0 -+      |
-                bloss_bias -- ibuf, ith, ivga --------------------------------------------+
+  en ------ to every block      bloss_bias -- ibuf, ith, ivga -----------------------------+
 ```
 
-Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply. A gm-C servo inside the VGA senses its differential output and steers a small pair on the fold nodes, so the output offset falls to the servo's own (17.9 mV differential, 3 sigma) and the IF response gains a high-pass corner near 40 kHz.
+Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply. A gm-C servo inside the VGA senses its differential output and steers a small pair on the fold nodes, so the output offset falls to the servo's own and the IF response gains a high-pass corner near 100 kHz. For about 1.5 us after en rises, at power-on and after a code change, a wider integrator pair with its own tail takes the servo to its balance, so that the output offset settles within microseconds from any state.
+
+The en pin powers the IP down. With en low the bias core is off with its start-up held off, the buffer's inputs are pulled to vss, both phases are held low whatever clk does, the VGA's and the servo's reference dividers are opened and the servo's integrator keeps its state, so that the IP draws only leakage.
 
 ## Results
 

@@ -63,23 +63,22 @@ With the servo the output offset no longer takes room from the output stack: wit
 
 ## Second phase: a larger C2
 
-C2 is now 2.0 pF a side, four 16.32 by 20.32 um MIM units in the same common-centroid array, whose dummy ring is 6 um across (doc/notes/sampler-c2.md). The follower, its source and the rank-2 switch are unchanged. The noise at 105 C fell to 45.2 to 46.0 nV/rtHz over the corners at L1 and 44.1 to 45.3 at L2C, so the stretch row is met at every corner. The error budget gives 44.68 nV/rtHz at tt, with rank 2 at 50 % of the noise power. The table in the noise section above is from the 1 pF C2. Rank 2 now settles with a time constant of 1.7 ns at ss_cold and leaves 1.4 % of each step when p2 ends, which costs about 0.18 dB of gain at L1 and 0.4 dB at L2C (l2c_gain_top 24.73 dB at ss_cold). The drawn track-and-hold is 32,636 um^2.
+C2 is now 2.0 pF a side, four 16.32 by 20.32 um MIM units in the same common-centroid array, whose dummy ring is 6 um across (doc/notes/sampler-c2.md). The follower, its source and the rank-2 switch are unchanged. The noise at 105 C is 45.2 to 46.0 nV/rtHz over the corners at L1 and 44.1 to 45.3 at L2C, so the stretch row is met at every corner. The error budget gives 44.68 nV/rtHz at tt, with rank 2 at 50 % of the noise power. The table in the noise section above is from the 1 pF C2. Rank 2 now settles with a time constant of 1.7 ns at ss_cold and leaves 1.4 % of each step when p2 ends, which costs about 0.18 dB of gain at L1 and 0.4 dB at L2C. The drawn track-and-hold is 32,636 um^2, within its 36,000 um^2 budget.
+
+## Second phase: the servo's acquisition
+
+C_int is one 5.05 pF unit, which puts the high-pass corner at 64 to 151 kHz over the corners and codes. The integrator's 0.24 uA tail slews it at about 48 mV/us, too slow for a wake-up from a rail, so a second integrator path runs for about 1.5 us after en rises, at power-on and after any change of the gain code: a 1u/2u NMOS pair with a 10 uA tail and its own PMOS mirror, switched in beside the slow pair, which slews vint at up to 2 V/us. An rppd of about 540 kOhm onto 4 pF times it (1.18 to 1.82 us over the corners), and each code bit is compared with a copy delayed by about 4 ns, whose difference restarts the timer. Outside acquisition the fast pair's gates are held at vss and its sources at vdd, because a tail switch alone left 30 nA flowing into the integrator. The loop keeps 70.6 deg or more of phase margin in acquisition and 86.2 deg or more outside it (doc/notes/vga-servo-acquisition.md). While en is low, a switch opens the integrator from C_int, so that vint keeps its state apart from leakage.
+
+From either rail and with 14 mV of either polarity at the VGA input, the bias and the VGA alone bring the differential output offset within 30 mV of its settled value 0.67 to 1.80 us after en rises (servo_wake bench), and a code step from 0 to 7 settles in 0.19 to 0.32 us (code_step bench). During the acquisition after a code change the IF response has its high-pass corner near 700 kHz.
+
+Each folding source is now split into its 55 units and the 7 units that carry half of the servo's injection tail, and the noise bench counts the 7 in the servo's share. The servo then adds 1.20 to 1.48 nV/rtHz at the L1 IF and 1.52 to 1.88 at L2C, against the plan's 1 nV/rtHz (doc/notes/vga-servo-noise-folding.md). The total noise still meets the stretch row. The injection tail now runs at the sinks' density with 350 Ohm of degeneration, because the l1 record, which now watches it, showed it leaving saturation at ss_hot with 14 mV at the input (doc/notes/vga-servo-injection-tail-headroom.md).
 
 ## Second phase: power-down
 
-en low turns the bias core off and holds the phases low. Each block has its own inverter for the complement of en.
+en low turns the bias core off and holds the phases low. Each block buffers en for itself.
 - In bloss_bias, gp is pulled to vdd and gn to vss, and the start-up pull-up is opened with its kick gate held low. The outputs go to the rails (ibuf and ivga to vss, ith to vdd), so that every receiving mirror sits at zero gate drive. A switch on en in series with the core's wide NMOS and with the ith device stacks two off devices, which took the core's leakage at ff_hot from 2.7 to 0.12 uA (doc/notes/powerdown-leakage.md).
-- In bloss_buf, vcm and so the follower gates are pulled to vss. For about 0.45 us after en rises, an rppd and MIM delay opens a window in which a second copy of the level source drives vcm and transmission gates bypass the input resistors, so that the source's coupling capacitors charge faster. Every switch of the window is open in operation.
-- In bloss_clk, the input inverter is a NOR with the complement of en, and en is a third input of the phase-1 NAND, because clk drives that NAND directly. Both phases then stay low whatever clk does. The gaps moved by at most 10 ps (1.02 and 1.10 ns at ss_cold, 0.48 and 0.52 ns at ff_cold).
+- In bloss_buf, vcm and so the follower gates are pulled to vss. On waking, the level loop must charge the source's coupling capacitors again, so for about 0.45 us after en rises the level source runs at four times its current, and for about 1.1 us the input resistors are bypassed by transmission gates, each window timed by its own rppd and MIM delay (doc/notes/wake-rank2-level.md). Every switch of the windows is open in operation.
+- In bloss_clk, the input inverter is a NOR with the complement of en, and en is a third input of the phase-1 NAND, because clk drives that NAND directly. Both phases then stay low whatever clk does. The gaps moved by at most 10 ps.
+- In bloss_vga, NMOS feet open the reference divider, the servo's divider and the three NMOS reference units, PMOS pull-ups take the PMOS gate lines to vdd, and the CMFB's reference device gets a PMOS header. At ff_hot an NMOS of this kit leaks about 25 nA/um with its gate at vss, which is why the reference units are footed (doc/notes/vga-power-down-leakage.md).
 
-The powerdown bench takes the supply current with en low from a transient with the clock running, after an operating point with en low. The wake bench times the bias (within 1 %), the rank-2 level and the VGA output common mode (within 5 mV) from en rising to the end of the last clock period whose mean lies outside the band about the mean of the last 200 ns of a 2 us run. `make wake-ss-hot` runs the same bench for 3 us at ss_hot (doc/runs/wake-ss-hot.md).
-
-| Corner | Supply current, en low | Less the VGA's dividers | Bias | Rank-2 level | Output common mode |
-|---|---|---|---|---|---|
-| tt | 20.57 uA | 1.35 uA | 0.10 us | 1.63 us | 1.52 us |
-| ss_cold | 15.96 uA | 0.08 uA | 0.12 us | not settled in 2 us | not settled in 2 us |
-| ss_hot | 24.28 uA | 8.79 uA | 0.13 us | 1.72 us | 1.65 us |
-| ff_cold | 23.97 uA | 0.27 uA | 0.07 us | 1.50 us | 1.45 us |
-| ff_hot | 89.67 uA | 66.54 uA | 0.08 us | 1.22 us | 0.78 us |
-
-The currents come from the powerdown bench on 4f42f18 and the wake-up times from the wake bench on 6bdc1ef (tt, ss_cold, ss_hot, ff_cold) and 4f42f18 (ff_hot, whose circuits differ only in comments), track-and-hold extracted, the other blocks schematic. The VGA's two reference dividers stay on in this branch, and at ff_hot the VGA's own tails and folding sources leak about 64 uA, so the 10 uA row is not met yet. The rank-2 level wakes slowly because the buffer's level loop must recharge the coupling capacitors that the pulled-down vcm discharged (doc/notes/wake-rank2-level.md). The 3 us run at ss_hot puts the rank-2 level at 2.02 us and the output common mode at 1.82 us, with 0.26 and 0.05 mV of drift over its last 200 ns, so the 2 us run reads about 0.3 us short there and its settled level is 7.3 mV low. Its differential output offset at 3 us is -248 mV, because the servo in this branch still slews at 24 mV/us.
+The powerdown bench takes the supply current with en low from a transient with the clock running, after an operating point with en low. The wake bench times the bias (within 1 %), the rank-2 level and the VGA output common mode (within 5 mV) from en rising to the end of the last clock period whose mean lies outside the band about the mean of the last 200 ns of a 2 us run, and gives no figure for a level that still drifts by more than half its band over those 200 ns. The figures at every corner are in the README and in the datasheet. The rank-2 level and the output common mode have no figure at ss_cold, where they still drift at 2 us, and both rows stand on the pending list with five recorded attempts.

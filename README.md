@@ -64,15 +64,15 @@ At L2C the chain loses 2.8 to 2.9 dB against L1 at the top code, most of it in t
 
 The servo's integrator settles in every operating point, so each transient bench starts from its settled state. Its corner is far below the IF, and its loop gain, not the l1 record, takes out the offset that sampling adds once the clock runs. The mismatch bench therefore reads the settled output offset as the operating point's plus the clocked change over the servo's least DC loop gain, the bound that the own row servo_dc_gain holds (`doc/notes/vga-servo-mismatch-settling.md`).
 
-The real-number model (`model/bloss.sv`) is fitted at each corner from the model bench's own runs of the front end and of the VGA, which give its odd terms from a transient at the IF and the servo's high-pass from an AC sweep, and runs in Icarus and Verilator, which must agree. Its top-code gain is within 0.091 dB of the transistor chain at every corner, and its L2C gain within 0.42 dB (`make model-l2c`, `doc/runs/model-l2c.md`). The planted faults are the bias core's degeneration resistor ten times too long (bias_startup), the VGA's loads at half length (the model's gain, on model_sfdr, which fits the model without the transistor chain), the phase generator's rank-2 phases swapped at its pins (phase_order), the servo's sense polarity swapped (the servo's phase margin), and two C1 units left with floating top plates in the layout (LVS). All five are caught.
+The real-number model (`model/bloss.sv`) is fitted at each corner from the model bench's own runs of the front end and of the VGA, which give its odd terms from a transient at the IF and the servo's high-pass from an AC sweep, and runs in Icarus and Verilator, which must agree. Its top-code gain is within 0.091 dB of the transistor chain at every corner, and its L2C gain within 0.42 dB (`make model-l2c`, `doc/runs/model-l2c.md`). The model takes en too: its outputs read zero while en is low and for the wake-up time after en rises, which the model benches fit at each corner from the servo_wake bench (the longest of its two rails at -14 mV). The planted faults are the bias core's degeneration resistor ten times too long (bias_startup), the VGA's loads at half length (the model's gain, on model_sfdr, which fits the model without the transistor chain), the phase generator's rank-2 phases swapped at its pins (phase_order), the servo's sense polarity swapped (the servo's phase margin), the VGA reference divider's foot switch left out (the powered-down supply current), and two C1 units left with floating top plates in the layout (LVS).
 
 There is no synthesised logic in the design. The only logic is the phase generator, built from transistors, and the gain code is three static pins, so there is no RTL, no reset test and no place-and-route flow. The model is a verification view, not a design source.
 
-The track-and-hold is drawn by `layout/bloss_th.tcl` (32,422 um², 818 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and the layout targets join the fingers of each device into one instance before simulation. signoff checks that the joined netlist matches the schematic and holds Magic's wiring capacitance. The other four blocks are not drawn yet.
+The track-and-hold is drawn by `layout/bloss_th.tcl` (32,636 um² against its 36,000 um² budget, with C2 at 2 pF a side, 829 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and the layout targets join the fingers of each device into one instance before simulation. signoff checks that the joined netlist matches the schematic and holds Magic's wiring capacitance. The other four blocks are not drawn yet.
 
 The shortest bench of each block, the servo's bench among them, was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures (`make crossings` on commit 1f278dc, schematic, `doc/runs/crossings.md`). Every row is met there, the closest being the rank-2 level at 0.713 V (ff at 1.08 V and 105 C, code 0). Two cases of the rank-2 level stay in CI as own rows.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the noise stretch row (53.4 nV/rtHz against 50), the servo's correction range at ss_hot (about -16 to +19 mV against the plan's +-20 mV), and the power-down pin and the drawing of the other four blocks, which the second phase adds next.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the wake-up of the rank-2 level and of the VGA output common mode at ss_cold, where both still drift at the end of the 2 us wake run and so have no figure; the servo's share of the noise once its 7 folding units a side are counted (1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1); the servo's correction range at ss_hot (about -18 to +20 mV against the plan's +-20 mV); and the drawing of the other four blocks, which the second phase adds next.
 
 ### CI time
 
@@ -138,7 +138,7 @@ The error budget prints its noise breakdown with the servo's share, the jitter-l
 make budget
 ```
 
-Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make l2c` (L2C at every code and corner and its SFDR outside ss_cold), `make codes` (the L1 gain at every code and corner), `make model-l2c` (the model's L2C gain against the transistors'), `make convergence` (the windows at tt and ss_cold, and sfdr and l1 with a tolerance ten times tighter and half the time step, in `convergence.md` and `tolerance.md`), `make crossings` (the shortest benches at the crossings of the corner ranges), `make budget-runs` (the noise data and power split behind the budget), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make results` and `make cpu` tabulate the last whole sign-off run, `make plots` redraws the datasheet's plots from it and from `make codes` and `make l2c` (it needs gnuplot), and `make layout-picture` redraws `doc/layout_th.png`.
+Runs too long for CI are make targets whose records are kept in `doc/runs/`: `make l2c` (L2C at every code and corner and its SFDR outside ss_cold), `make codes` (the L1 gain at every code and corner), `make model-l2c` (the model's L2C gain against the transistors'), `make convergence` (the windows at tt and ss_cold, and sfdr and l1 with a tolerance ten times tighter and half the time step, in `convergence.md` and `tolerance.md`), `make crossings` (the shortest benches at the crossings of the corner ranges), `make budget-runs` (the noise data and power split behind the budget), `make wake-ss-hot` (the clocked chain's wake-up for 2 and 3 us at ss_hot, with the differential output offset at 3 us, in `doc/runs/wake-ss-hot.md`), `make l1-ss-hot` and `make vga-code0-ff-cold`. `make results` and `make cpu` tabulate the last whole sign-off run, `make plots` redraws the datasheet's plots from it and from `make codes` and `make l2c` (it needs gnuplot), and `make layout-picture` redraws `doc/layout_th.png`.
 
 ## Layout of the repository
 

@@ -90,15 +90,35 @@ Transistors, from `make codes` and `make l2c` on commit 4d965f5 (`doc/runs/codes
 
 ## Output offset and the servo
 
-The servo inside the VGA integrates the differential output on 10.1 pF of MIM and steers a degenerated pair on the fold nodes, so the VGA's input offset no longer reaches the output. The 16-sample mismatch run at tt, code 7, gives a settled output offset of -8.1 to 10.1 mV, a 3-sigma figure of 17.9 mV differential. The servo corrects offsets at the VGA input of about -16 to +19 mV at ss_hot, its tightest corner (doc/notes/vga-offset-servo.md), and with 14 mV there the output sink and cascode keep 63 mV above saturation at the swing's peak.
+The servo inside the VGA integrates the differential output on 5.05 pF of MIM and steers a degenerated pair on the fold nodes, so the VGA's input offset no longer reaches the output. It corrects offsets at the VGA input of about -18 to +20 mV at ss_hot, its tightest corner (doc/notes/vga-offset-servo.md), against the 14 mV (3 sigma) of the mismatch run.
 
 | Servo figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| High-pass corner of the IF response, code 0 / 7 (kHz) | 42.1 / 41.3 | 35.6 / 35.2 | 28.0 / 27.2 | 60.9 / 60.3 | 45.7 / 44.6 |
-| Loop phase margin (deg) | 89.1 | 89.2 | 89.5 | 88.7 | 89.1 |
-| Loop gain at 1 Hz (dB) | 43.5 | 44.4 | 41.4 | 44.8 | 41.7 |
+| High-pass corner of the IF response, code 0 / 7 (kHz) | 101.9 / 99.9 | 84.8 / 83.7 | 65.7 / 63.7 | 151.5 / 149.8 | 110.6 / 107.9 |
+| Loop phase margin (deg) | 87.2 | 87.5 | 88.1 | 86.2 | 87.1 |
+| Loop phase margin in acquisition (deg) | 74.9 | 76.6 | 79.0 | 70.6 | 74.8 |
+| Loop gain at 1 Hz (dB) | 45.6 | 46.2 | 42.9 | 47.1 | 43.4 |
+| Acquisition after en rises (us) | 1.48 | 1.80 | 1.82 | 1.18 | 1.19 |
+| Output offset within 30 mV after en rises, worst of both rails and +-14 mV (us) | 1.16 | 1.80 | 1.36 | 1.03 | 0.87 |
+| Output offset within 30 mV after a code step from 0 to 7, worst of +-14 mV (us) | 0.21 | 0.32 | 0.31 | CODESTEP_FF_COLD | CODESTEP_FF_HOT |
 
-The corner lies far below both signal bands: the L1 C/A main lobe starts 1.02 MHz below the IF, where the servo takes under 0.01 dB. With the offset held, the outputs can be DC-coupled to a next stage that accepts their common mode (0.40 V at ss_hot to 0.57 V at ff_cold, mean of the l1 window at code 7). The servo settles in microseconds after a change of code or a step of the input offset (a time constant of 2.6 to 6 us over the corners).
+Transistors, VGA schematic: the servo bench (acquisition held by the bench), and the servo_wake and code_step benches of the bias and the VGA alone, from the clean-clone check on a9af81c. For about 1.5 us after en rises, at power-on and after any change of the gain code, a wider integrator pair with its own 10 uA tail takes vint to its balance, and during that time the high-pass corner sits near 700 kHz. A receiver that changes the code while it tracks sees that corner for the same time.
+
+The corner lies far below both signal bands: the L1 C/A main lobe starts 1.02 MHz below the IF, where the servo takes under 0.01 dB. With the offset held, the outputs can be DC-coupled to a next stage that accepts their common mode (0.40 V at ss_hot to 0.57 V at ff_cold, mean of the l1 window at code 7).
+
+## Power-down
+
+en low turns the bias core off, holds both phases low whatever clk does (both ranks hold), pulls the buffer's inputs and the outputs to vss, and opens the VGA's and the servo's reference dividers, so that the IP draws only leakage. The servo's integrator keeps its state while en is low, but leakage takes it to a rail within milliseconds, so the wake-up figures start from either rail.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Supply current, en low, clock running (uA) | PD_TT | PD_SS_COLD | PD_SS_HOT | PD_FF_COLD | PD_FF_HOT | at most 10 |
+| Bias within 1 % after en rises (us) | WB_TT | WB_SS_COLD | WB_SS_HOT | WB_FF_COLD | WB_FF_HOT | at most 3 |
+| Rank-2 level within 5 mV after en rises (us) | WR_TT | WR_SS_COLD | WR_SS_HOT | WR_FF_COLD | WR_FF_HOT | at most 3 |
+| VGA output common mode within 5 mV after en rises (us) | WC_TT | WC_SS_COLD | WC_SS_HOT | WC_FF_COLD | WC_FF_HOT | at most 3 |
+| Differential output offset within 30 mV after en rises (us) | 1.16 | 1.80 | 1.36 | 1.03 | 0.87 | at most 3 |
+
+Transistors: the powerdown bench (the chain with en low from its operating point, clock running, no RF) and the wake bench (the chain clocked for 2 us after en rises, no RF), track-and-hold extracted, the other blocks schematic, and the servo_wake bench for the offset, from the clean-clone check on a9af81c. The rank-2 level wakes behind the buffer's level loop, which must charge the source's coupling capacitors (20 pF a side in the benches) that the pulled-down inputs discharged. A larger coupling capacitance lengthens the wake-up. At ss_cold the level still drifts after 2 us, so the bench gives no figure there, and both rows stand on the pending list. `make wake-ss-hot` runs the same bench for 3 us at ss_hot (doc/runs/wake-ss-hot.md). The bias starts with en held low through the supply ramp and rising 10 us later as well as with en on the ramp (own row bias_startup_en_late).
 
 ## Linearity
 
@@ -122,26 +142,30 @@ Spectrum of the 4096 reads of the model_sfdr bench at tt, code 0, 2 ps rms clock
 
 ## Noise
 
-Input-referred differential noise at the IF, tt at 105 C, from the error budget (`tclsh budget/budget.tcl budget/bloss.params`, figures of `make budget-runs` on commit b99508d). Both the budget and the noise bench are estimates.
+Input-referred differential noise at the IF, tt at 105 C, from the error budget (`tclsh budget/budget.tcl budget/bloss.params`, figures of `make budget-runs` on commit 4051889, C2 at 2 pF). Both the budget and the noise bench are estimates.
 
 | Contribution | nV/rtHz | Share of the noise power |
 |---|---|---|
-| Source and tank, 8 aliases | 6.3 | 1.5 % |
-| Buffer, 227 aliases through the 4.34 GHz track pole | 17.5 | 11.2 % |
-| Rank 1, kT/C1 (890 fF) | 25.3 | 23.5 % |
-| Rank 2, kT/C2 (1246 fF) | 22.5 | 18.5 % |
-| Rank-2 follower, 2.41 times kT/C2 | 34.9 | 44.6 % |
-| VGA at the IF | 4.4 | 0.7 % |
-| Offset servo at the IF | 0.65 | under 0.1 % |
-| Total, budget | 52.2 | |
-| Total, noise bench | 52.8 | |
+| Source and tank, 8 aliases | 6.3 | 2.0 % |
+| Buffer, 227 aliases through the 4.34 GHz track pole | 17.5 | 15.3 % |
+| Rank 1, kT/C1 (906 fF) | 25.1 | 31.7 % |
+| Rank 2, kT/C2 (2255 fF) | 16.8 | 14.1 % |
+| Rank-2 follower, 2.54 times kT/C2 | 26.8 | 36.0 % |
+| VGA at the IF | 4.4 | 1.0 % |
+| Offset servo at the IF, its own devices | 0.65 | under 0.1 % |
+| Total, budget | 44.7 | |
+| Total, noise bench on 4051889 | 45.3 | |
+
+The budget's servo row predates the count of the servo's 7 folding units a side. With them the noise bench gives the servo 1.33 nV/rtHz at tt (1.20 to 1.48 over the corners), which adds under 0.1 nV/rtHz to the total.
 
 | Noise at 105 C, noise bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| L1, 15.42 MHz (nV/rtHz) | 52.8 | 52.9 | 52.9 | 53.4 | 53.4 |
-| L2C, 27.6 MHz (nV/rtHz) | 51.6 | 51.2 | 51.2 | 52.5 | 52.5 |
+| L1, 15.42 MHz (nV/rtHz) | 45.3 | 45.2 | 45.2 | 46.0 | 46.0 |
+| L2C, 27.6 MHz (nV/rtHz) | 44.5 | 44.1 | 44.1 | 45.3 | 45.3 |
+| Servo's share at L1 (nV/rtHz) | 1.33 | 1.48 | 1.48 | 1.20 | 1.20 |
+| Servo's share at L2C (nV/rtHz) | 1.69 | 1.88 | 1.88 | 1.52 | 1.52 |
 
-The rank-2 follower and its current source dominate, which is why the 50 nV/rtHz stretch row is missed. The sampled terms meet the same hold sinc as the signal, so L2C reads about 1 nV/rtHz lower, where the track pole costs less. The jitter-limited SNR, -20 log10(2 pi f sigma), is 34.1 dB at L1 and 36.2 dB at L2C for 2 ps rms.
+Estimates from the clean-clone check on a9af81c, track-and-hold extracted. With C2 at 2 pF the rank-2 terms fell from 64 to 50 % of the noise power, and the 50 nV/rtHz stretch row is met at every corner. The servo's share misses the plan's 1 nV/rtHz and stands on the pending list. The sampled terms meet the same hold sinc as the signal, so L2C reads about 1 nV/rtHz lower, where the track pole costs less. The jitter-limited SNR, -20 log10(2 pi f sigma), is 34.1 dB at L1 and 36.2 dB at L2C for 2 ps rms.
 
 ![Tracking-path noise at each alias](plots/noise_aliases.png)
 
@@ -173,15 +197,16 @@ Transistors, clk bench: the phase generator alone, loaded by the extracted track
 
 ## Layout
 
-The track-and-hold is drawn by `layout/bloss_th.tcl` from the kit's generators: 32,422 um², 818 fF of extracted wiring, zero DRC errors and an LVS match. C1 and C2 are common-centroid MIM arrays with dummy rings, and the two halves mirror each other. The other blocks are not drawn yet.
+The track-and-hold is drawn by `layout/bloss_th.tcl` from the kit's generators: 32,636 um² against its budget of 36,000 um², 829 fF of extracted wiring, zero DRC errors and an LVS match (49 devices, 11 ports), in the clean-clone check on a9af81c. C1 and C2 are common-centroid MIM arrays with dummy rings, C2 as four 500 fF units a side, and the two halves mirror each other. The other blocks are not drawn yet.
 
 ![Track-and-hold layout](layout_th.png)
 
 ## Open items
 
 These stand on `signoff/pending` as the datasheet is written:
-- noise_stretch: 53.4 nV/rtHz against the 50 nV/rtHz stretch, set by the rank-2 follower.
-- power_down: the en pin and its rows are not built yet.
+- wake_rank2_level and wake_output_cm: no figure at ss_cold, where the rank-2 level and the output common mode still drift after the 2 us wake run.
+- servo_noise and servo_noise_l2c: the servo adds 1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1.
+- servo_range: about -18 to +20 mV at the VGA input at ss_hot, against +-20 mV.
 - drawn_blocks: the buffer, VGA, phase generator, bias and top are not drawn yet.
 
 Plots are drawn by `make plots` with `doc/plots/datasheet.gp` from the whole check's run folders and from `make codes` and `make l2c`.

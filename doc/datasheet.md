@@ -2,7 +2,7 @@
 
 Bloss is a subsampling downconverter for GNSS receivers on IHP SG13G2. It samples the carrier with a 60 MHz clock and delivers it as a differential held IF: the GPS L1 carrier (1575.42 MHz) lands at 15.42 MHz and the L2C carrier (1227.6 MHz) at 27.6 MHz, both even-order aliases that are not inverted. Only the tank before the IP is retuned between the bands. A source-follower buffer drives a two-rank track-and-hold: rank 1 tracks the carrier through bootstrapped NMOS switches near 0.3 V, and rank 2 copies each held sample through body-tied PMOS followers into a zero-order hold near 0.8 V. An open-loop folded-cascode VGA with triode degeneration on three static code pins sets the gain, and a servo inside it holds its output offset.
 
-Every figure below names its source: transistors (the chain with the track-and-hold drawn and extracted, the other four blocks as schematics with estimated wire loads), the model (the real-number model fitted at the corner), or an estimate. Unless a line names another run, figures come from the check that CI runs (`.ci/run`) on a clean clone of commit 643cbd6, whose tables are in `doc/results.md`.
+Every figure below names its source: transistors (the chain with the track-and-hold drawn and extracted, the other four blocks as schematics with estimated wire loads), the model (the real-number model fitted at the corner), or an estimate. Unless a line names another run, figures come from the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c. The tables of `doc/results.md` and the plots are from the check on 643cbd6, before the second phase's C2, power-down and servo rework.
 
 ## Pins
 
@@ -33,24 +33,28 @@ The sign-off corners are tt (1.2 V, 27 C), ss at 1.08 V and -40 or 105 C with wc
 
 | Row | Limit | L1, worst | L2C, worst | Source |
 |---|---|---|---|---|
-| IF | 15.32 to 15.52 MHz (L1), 27.5 to 27.7 MHz (L2C) | 15.417 to 15.422 MHz | 27.599 to 27.606 MHz | transistors |
-| Conversion gain, top code | at least 24 dB | 27.93 dB (ss_cold) | 25.12 dB (ss_cold) | transistors |
-| Conversion gain, lowest code | at most 6 dB | 4.07 dB (ff_cold) | 1.31 dB (ff_cold, `make l2c`) | transistors |
-| Top-code spread from typical | within 2 dB | 1.14 dB (ss_cold, from 29.07 dB) | | transistors |
-| Top-code gain, mismatch sample less typical | within 2 dB | +0.24 dB (tt, 16 samples) | | transistors |
-| SFDR, 100 mV peak, code 0, 128 samples | at least 40 dB | 54.9 dB (ss_cold) | 48.2 dB (ss_cold) | transistors |
-| SFDR, 100 mV peak, code 0, 4096 samples, 2 ps rms jitter | at least 50 dB at L1 (stretch), 40 dB at L2C | 55.1 dB (ff_cold) | 52.8 dB (ss_cold) | model |
-| Input noise at the IF, 105 C | at most 70 nV/rtHz (stretch 50 at L1) | 53.4 nV/rtHz (ff), stretch missed | 52.5 nV/rtHz (ff) | estimate |
-| Supply power | at most 15 mW at tt | 12.63 mW | | transistors |
-| VGA common-mode loop phase margin | at least 45 deg | 98.6 deg (tt) | | transistors |
-| Offset servo loop phase margin | at least 60 deg | 88.7 deg (ff_cold) | | transistors |
-| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA (ss_cold) | | transistors |
+| IF | 15.32 to 15.52 MHz (L1), 27.5 to 27.7 MHz (L2C) | 15.417 to 15.424 MHz | 27.598 to 27.605 MHz | transistors |
+| Conversion gain, top code | at least 24 dB | 27.72 dB (ss_cold) | 24.66 dB (ss_cold) | transistors |
+| Conversion gain, lowest code | at most 6 dB | 4.11 dB (ff_cold) | 1.31 dB (ff_cold, `make l2c` on 4d965f5, 1 pF C2) | transistors |
+| Top-code spread from typical | within 2 dB | 1.28 dB (ss_cold, from 28.99 dB) | | transistors |
+| Top-code gain, mismatch sample less typical | within 2 dB | -0.25 dB (tt, 16 samples) | | transistors |
+| SFDR, 100 mV peak, code 0, 128 samples | at least 40 dB | 53.4 dB (ff_cold) | 48.2 dB (ss_cold) | transistors |
+| SFDR, 100 mV peak, code 0, 4096 samples, 2 ps rms jitter | at least 50 dB at L1 (stretch), 40 dB at L2C | 53.9 dB (ff_cold) | 52.3 dB (ss_cold, see below) | model |
+| Input noise at the IF, 105 C | at most 70 nV/rtHz (stretch 50 at L1) | 46.0 nV/rtHz (ff), stretch met | 45.3 nV/rtHz (ff) | estimate |
+| Supply power | at most 15 mW at tt | 12.48 mW | | transistors |
+| Supply current with en low, clock running (own row) | at most 10 uA | 6.50 uA (ff_hot) | | transistors |
+| Wake-up of the bias, the rank-2 level, the output common mode and the output offset (own rows) | at most 3 us | 1.80 us (offset, ss_cold); no figure for the level and the common mode at ss_cold | | transistors |
+| VGA common-mode loop phase margin | at least 45 deg | 89.0 deg (ff_cold) | | transistors |
+| Offset servo loop phase margin, and in acquisition (own row) | at least 60 deg | 86.2 and 70.6 deg (ff_cold) | | transistors |
+| Bias current after a 1 us or 100 us ramp, and with en rising 10 us after a 1 us ramp (own row) | at least 5 uA | 13.0 uA (ss_cold) | | transistors |
 | Periods with the ranks on together or a phase missing, of 16 | 0 | 0 (every corner) | | transistors |
-| Model's top-code gain less the transistors' | within 0.5 dB | 0.091 dB (ff_cold) | +0.42 dB (ss_cold, `make model-l2c`) | model and transistors |
-| Rank-2 level, mean over the window (own rows) | 0.7 to 0.9 V | 0.734 to 0.875 V (ff_hot at 1.08 V, ss_cold at 1.32 V) | | transistors |
+| Model's top-code gain less the transistors' | within 0.5 dB | 0.136 dB (tt) | +0.42 dB (ss_cold, `make model-l2c` on 4d965f5, 1 pF C2) | model and transistors |
+| Rank-2 level, mean over the window (own rows) | 0.7 to 0.9 V | 0.723 to 0.869 V (ff_hot at 1.08 V, ss_cold at 1.32 V) | | transistors |
 | Largest gate-source and gate-drain voltage, bootstrap and rank-1 switch (own rows) | at most 1.65 V | 1.350 V (ff_cold) | | transistors |
 | Phase gaps at half the supply, both edges (own rows) | at least 0.3 ns | 0.48 ns (ff_cold) | | transistors |
-| Track-and-hold alone, SFDR of the rank-2 output (own configuration) | at least 40 dB | 56.6 dB (ss_hot) | | transistors, drawn block |
+| Track-and-hold alone, SFDR of the rank-2 output (own configuration) | at least 40 dB | 55.1 dB (ss_hot) | | transistors, drawn block |
+
+Every figure of this table comes from the check that CI runs, on a clean clone of a9af81c, with the track-and-hold extracted and the other blocks schematic, except where a line names another run. That check failed at ss_cold in the model benches, whose VGA deck lost its operating point (doc/notes/model-vga-operating-point.md). Their ss_cold figures (model agreement 0.111 dB, model SFDR 55.45 dB at L1 and 52.33 dB at L2C, model gain 27.82 dB) come from `signoff sim` of the model and model_sfdr benches at ss_cold on the tree of cb22569, which mends it.
 
 The gains are the IF component of the continuous output over the amplitude at rfp minus rfn, untrimmed, so they include the zero-order hold's sinc (0.97 dB at 15.42 MHz, 3.27 dB at 27.6 MHz) and the VGA's output pole. The noise figure is an estimate: ngspice has no periodic noise analysis, so the noise bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks, at 105 C. The L2C SFDR row runs at ss_cold, the corner with the least SFDR at L1; the other corners are below.
 
@@ -100,7 +104,7 @@ The servo inside the VGA integrates the differential output on 5.05 pF of MIM an
 | Loop gain at 1 Hz (dB) | 45.6 | 46.2 | 42.9 | 47.1 | 43.4 |
 | Acquisition after en rises (us) | 1.48 | 1.80 | 1.82 | 1.18 | 1.19 |
 | Output offset within 30 mV after en rises, worst of both rails and +-14 mV (us) | 1.16 | 1.80 | 1.36 | 1.03 | 0.87 |
-| Output offset within 30 mV after a code step from 0 to 7, worst of +-14 mV (us) | 0.21 | 0.32 | 0.31 | CODESTEP_FF_COLD | CODESTEP_FF_HOT |
+| Output offset within 30 mV after a code step from 0 to 7, worst of +-14 mV (us) | 0.21 | 0.32 | 0.31 | 0.15 | 0.17 |
 
 Transistors, VGA schematic: the servo bench (acquisition held by the bench), and the servo_wake and code_step benches of the bias and the VGA alone, from the clean-clone check on a9af81c. For about 1.5 us after en rises, at power-on and after any change of the gain code, a wider integrator pair with its own 10 uA tail takes vint to its balance, and during that time the high-pass corner sits near 700 kHz. A receiver that changes the code while it tracks sees that corner for the same time.
 
@@ -112,25 +116,25 @@ en low turns the bias core off, holds both phases low whatever clk does (both ra
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Supply current, en low, clock running (uA) | PD_TT | PD_SS_COLD | PD_SS_HOT | PD_FF_COLD | PD_FF_HOT | at most 10 |
-| Bias within 1 % after en rises (us) | WB_TT | WB_SS_COLD | WB_SS_HOT | WB_FF_COLD | WB_FF_HOT | at most 3 |
-| Rank-2 level within 5 mV after en rises (us) | WR_TT | WR_SS_COLD | WR_SS_HOT | WR_FF_COLD | WR_FF_HOT | at most 3 |
-| VGA output common mode within 5 mV after en rises (us) | WC_TT | WC_SS_COLD | WC_SS_HOT | WC_FF_COLD | WC_FF_HOT | at most 3 |
+| Supply current, en low, clock running (uA) | 0.10 | 0.021 | 0.42 | 0.11 | 6.50 | at most 10 |
+| Bias within 1 % after en rises (us) | 0.10 | 0.12 | 0.13 | 0.07 | 0.08 | at most 3 |
+| Rank-2 level within 5 mV after en rises (us) | 0.87 | no figure (drifts 14 mV at 2 us) | 1.03 | 0.88 | 1.12 | at most 3 |
+| VGA output common mode within 5 mV after en rises (us) | 0.93 | no figure (drifts -10 mV at 2 us) | 1.13 | 0.73 | 0.98 | at most 3 |
 | Differential output offset within 30 mV after en rises (us) | 1.16 | 1.80 | 1.36 | 1.03 | 0.87 | at most 3 |
 
-Transistors: the powerdown bench (the chain with en low from its operating point, clock running, no RF) and the wake bench (the chain clocked for 2 us after en rises, no RF), track-and-hold extracted, the other blocks schematic, and the servo_wake bench for the offset, from the clean-clone check on a9af81c. The rank-2 level wakes behind the buffer's level loop, which must charge the source's coupling capacitors (20 pF a side in the benches) that the pulled-down inputs discharged. A larger coupling capacitance lengthens the wake-up. At ss_cold the level still drifts after 2 us, so the bench gives no figure there, and both rows stand on the pending list. `make wake-ss-hot` runs the same bench for 3 us at ss_hot (doc/runs/wake-ss-hot.md). The bias starts with en held low through the supply ramp and rising 10 us later as well as with en on the ramp (own row bias_startup_en_late).
+Transistors: the powerdown bench (the chain with en low from its operating point, clock running, no RF) and the wake bench (the chain clocked for 2 us after en rises, no RF), track-and-hold extracted, the other blocks schematic, and the servo_wake bench for the offset, from the clean-clone check on a9af81c. The rank-2 level wakes behind the buffer's level loop, which must charge the source's coupling capacitors (20 pF a side in the benches) that the pulled-down inputs discharged. A larger coupling capacitance lengthens the wake-up. At ss_cold the level still drifts after 2 us, so the bench gives no figure there, and both rows stand on the pending list. `make wake-ss-hot` runs the same bench for 3 us at ss_hot, where both runs agree to a clock period and to 0.3 mV, and the differential output offset reads -14.6 mV at 3 us (doc/runs/wake-ss-hot.md, on 5468184). The bias starts with en held low through the supply ramp and rising 10 us later as well as with en on the ramp (own row bias_startup_en_late).
 
 ## Linearity
 
 | Figure | Code 0 | Code 7 | Source |
 |---|---|---|---|
-| Input 1 dB compression point, rfp minus rfn, peak, tt | 488 mV | 31 mV | model |
-| SFDR at L1, 100 mV peak, 1575.46875 MHz, 128 samples | 54.9 dB worst (ss_cold) | | transistors |
-| SFDR at L2C, 100 mV peak, 1227.65625 MHz, 128 samples | 48.2 dB worst (ss_cold); 53.3 to 62.5 dB at the other corners (`make l2c`) | | transistors |
-| SFDR at L1, 100 mV peak, 1575.4833984 MHz, 4096 samples, 2 ps rms jitter | 55.1 dB worst (ff_cold) | | model |
-| SFDR at L2C, 100 mV peak, 1227.6123047 MHz, 4096 samples, 2 ps rms jitter | 52.8 dB worst (ss_cold) | | model |
+| Input 1 dB compression point, rfp minus rfn, peak, tt | 486 mV | 29 mV | model |
+| SFDR at L1, 100 mV peak, 1575.46875 MHz, 128 samples | 53.4 dB worst (ff_cold) | | transistors |
+| SFDR at L2C, 100 mV peak, 1227.65625 MHz, 128 samples | 48.2 dB worst (ss_cold); 53.3 to 62.5 dB at the other corners (`make l2c` on 4d965f5, 1 pF C2) | | transistors |
+| SFDR at L1, 100 mV peak, 1575.4833984 MHz, 4096 samples, 2 ps rms jitter | 53.9 dB worst (ff_cold) | | model |
+| SFDR at L2C, 100 mV peak, 1227.6123047 MHz, 4096 samples, 2 ps rms jitter | 52.3 dB worst (ss_cold) | | model |
 
-The model's compression point comes from the VGA's DC transfer alone and leaves out the buffer and the track-and-hold. The model's odd terms come from a transient of the VGA at the IF, because its DC transfer overstates the third-order term at code 0 (doc/notes/model-transfer-fit.md).
+The figures are from the check on a9af81c, and the model's at ss_cold from the sim on the tree of cb22569 named above. The model's compression point comes from the VGA's DC transfer alone and leaves out the buffer and the track-and-hold. The model's odd terms come from a transient of the VGA at the IF, because its DC transfer overstates the third-order term at code 0 (doc/notes/model-transfer-fit.md).
 
 ![Output spectrum of the sfdr bench](plots/sfdr_spectrum.png)
 

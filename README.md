@@ -19,43 +19,50 @@ The en pin powers the IP down. With en low the bias core is off with its start-u
 
 ## Results
 
-The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit 643cbd6 with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. Per-corner tables are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. That check did not pass: the model benches lost the operating point of their VGA deck at ss_cold, and the model's rows had no figure there. The fix (doc/notes/model-vga-operating-point.md) was run at ss_cold alone with `signoff sim` on the tree of cb22569, and those figures are marked. The whole check was not run again on the last commit. Per-corner tables of the check on 643cbd6, before this step, are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.417 to 15.422 MHz | every corner | transistors | met |
-| Conversion gain, top code | at least 24 dB | 27.93 dB | ss_cold | transistors | met |
-| Conversion gain, lowest code | at most 6 dB | 4.07 dB | ff_cold | transistors | met |
-| Top-code spread from typical (29.07 dB) | within 2 dB | 1.14 dB | ss_cold | transistors | met |
-| Top-code gain, mismatch less typical | within 2 dB | +0.24 dB | tt, 16 samples | transistors | met |
-| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 54.9 dB | ss_cold | transistors | met |
-| Input noise at 105 C | at most 70 nV/rtHz | 53.4 nV/rtHz | ff | estimate | met |
-| Input noise, stretch | at most 50 nV/rtHz | 53.4 nV/rtHz | ff | estimate | missed (stretch) |
-| Power | at most 15 mW at tt | 12.63 mW | tt | transistors | met |
-| CMFB phase margin | at least 45 deg | 98.6 deg | tt | transistors | met |
-| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.2 uA | ss_cold | transistors | met |
+| IF from the L1 carrier | 15.32 to 15.52 MHz | 15.417 to 15.424 MHz | every corner | transistors | met |
+| Conversion gain, top code | at least 24 dB | 27.72 dB | ss_cold | transistors | met |
+| Conversion gain, lowest code | at most 6 dB | 4.11 dB | ff_cold | transistors | met |
+| Top-code spread from typical (28.99 dB) | within 2 dB | 1.28 dB | ss_cold | transistors | met |
+| Top-code gain, mismatch less typical | within 2 dB | -0.25 dB | tt, 16 samples | transistors | met |
+| SFDR, 100 mV, code 0, 128 samples | at least 40 dB | 53.4 dB | ff_cold | transistors | met |
+| Input noise at 105 C | at most 70 nV/rtHz | 46.0 nV/rtHz | ff | estimate | met |
+| Input noise, stretch | at most 50 nV/rtHz | 46.0 nV/rtHz | ff | estimate | met (stretch) |
+| Power | at most 15 mW at tt | 12.48 mW | tt | transistors | met |
+| CMFB phase margin | at least 45 deg | 89.0 deg | ff_cold | transistors | met |
+| Bias current after a 1 us or 100 us ramp | at least 5 uA | 13.0 uA | ss_cold | transistors | met |
 | Phase order, periods of 16 with the ranks on together or a phase missing | 0 | 0 | every corner | transistors | met |
-| Model's top-code gain less the transistors' | within 0.5 dB | 0.091 dB | ff_cold | model | met |
-| Model SFDR, 4096 samples, 2 ps rms jitter | at least 50 dB | 55.1 dB | ff_cold | model | met (stretch) |
-| Model's top-code gain | at least 24 dB | 27.97 dB | ss_cold | model | met (own row) |
-| L2C: IF from the L2C carrier | 27.5 to 27.7 MHz | 27.599 to 27.606 MHz | every corner | transistors | met (own row) |
-| L2C: conversion gain, top code | at least 24 dB | 25.12 dB | ss_cold | transistors | met (own row) |
+| Model's top-code gain less the transistors' | within 0.5 dB | 0.136 dB (0.111 at ss_cold, sim on cb22569) | tt | model | met |
+| Model SFDR, 4096 samples, 2 ps rms jitter | at least 50 dB | 53.9 dB (55.45 at ss_cold, sim on cb22569) | ff_cold | model | met (stretch) |
+| Model's top-code gain | at least 24 dB | 27.82 dB (sim on cb22569) | ss_cold | model | met (own row) |
+| L2C: IF from the L2C carrier | 27.5 to 27.7 MHz | 27.598 to 27.605 MHz | every corner | transistors | met (own row) |
+| L2C: conversion gain, top code | at least 24 dB | 24.66 dB | ss_cold | transistors | met (own row) |
 | L2C: SFDR, 100 mV, code 0, 128 samples at 1227.65625 MHz | at least 40 dB | 48.2 dB | ss_cold | transistors | met (own row) |
-| L2C: input noise at 27.6 MHz, 105 C | at most 70 nV/rtHz | 52.5 nV/rtHz | ff | estimate | met (own row) |
-| L2C: model SFDR, 4096 samples, 2 ps rms jitter | at least 40 dB | 52.8 dB | ss_cold | model | met (own row) |
-| Power within the second phase's budget | at most 13.5 mW at tt | 12.63 mW | tt | transistors | met (own row) |
-| Servo: 3-sigma output offset, code 7, 16 samples | at most 30 mV | 17.9 mV | tt | transistors | met (own row) |
-| Servo: loop phase margin | at least 60 deg | 88.7 deg | ff_cold | transistors | met (own row) |
-| Servo: loop gain at 1 Hz | at least 40 dB | 41.4 dB | ss_hot | transistors | met (own row) |
-| Servo: high-pass corner of the IF response, codes 0 and 7 | 10 to 300 kHz | 27.2 to 60.9 kHz | ss_hot, ff_cold | transistors | met (own row) |
-| Servo: input noise it adds at the IF, 105 C | at most 1 nV/rtHz | 0.73 nV/rtHz | ss | estimate | met (own row) |
-| Top-code gain with the 3-sigma offset (14 mV) at the VGA input | at least 24 dB | 27.89 dB | ss_cold | transistors | met (own row) |
-| VGA output sink and cascode above saturation with that offset | at least 20 mV | 63.4 and 64.0 mV | ss_hot | transistors | met (own rows) |
-| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.778 and 0.827 V | ff_cold, ss_cold | transistors | met (own row) |
-| Rank-2 level at the crossings of supply and temperature | 0.7 to 0.9 V | 0.734 and 0.875 V | ff_hot at 1.08 V, ss_cold at 1.32 V | transistors | met (own rows) |
+| L2C: input noise at 27.6 MHz, 105 C | at most 70 nV/rtHz | 45.3 nV/rtHz | ff | estimate | met (own row) |
+| L2C: model SFDR, 4096 samples, 2 ps rms jitter | at least 40 dB | 52.33 dB (sim on cb22569) | ss_cold | model | met (own row) |
+| Power within the second phase's budget | at most 13.5 mW at tt | 12.48 mW | tt | transistors | met (own row) |
+| Servo: 3-sigma output offset, code 7, 16 samples | at most 30 mV | 11.1 mV | tt | transistors | met (own row) |
+| Servo: loop phase margin, and in acquisition | at least 60 deg | 86.2 and 70.6 deg | ff_cold | transistors | met (own rows) |
+| Servo: loop gain at 1 Hz | at least 40 dB | 42.9 dB | ss_hot | transistors | met (own row) |
+| Servo: high-pass corner of the IF response, codes 0 and 7 | 10 to 300 kHz | 63.7 to 151.5 kHz | ss_hot, ff_cold | transistors | met (own row) |
+| Servo: input noise it adds at the IF, 105 C, L1 and L2C | at most 1 nV/rtHz | 1.48 and 1.88 nV/rtHz | ss | estimate | missed, pending (own rows) |
+| Servo: output offset within 30 mV after en rises, vint at either rail, +-14 mV | at most 3 us | 1.80 us | ss_cold | transistors | met (own row) |
+| Servo: output offset within 30 mV after a code step from 0 to 7, +-14 mV | at most 3 us | 0.32 us | ss_cold | transistors | met (own row) |
+| Supply current with en low, clock running | at most 10 uA | 6.50 uA | ff_hot | transistors | met (own row) |
+| Wake-up: bias within 1 % | at most 3 us | 0.13 us | ss_hot | transistors | met (own row) |
+| Wake-up: rank-2 level and output common mode within 5 mV | at most 3 us | 1.12 and 1.13 us; no figure at ss_cold | ff_hot, ss_hot | transistors | pending at ss_cold (own rows) |
+| Bias current with en rising 10 us after a 1 us ramp | at least 5 uA | 13.0 uA | ss_cold | transistors | met (own row) |
+| Top-code gain with the 3-sigma offset (14 mV) at the VGA input | at least 24 dB | 27.65 dB | ss_cold | transistors | met (own row) |
+| VGA output sinks and injection tail, cascodes and folding sources, above saturation with that offset | at least 20 mV | 41.7 and 64.1 mV | ss_hot | transistors | met (own rows) |
+| Rank-2 level, mean over the window | 0.7 to 0.9 V | 0.772 and 0.822 V | ff_cold, ss_cold | transistors | met (own row) |
+| Rank-2 level at the crossings of supply and temperature | 0.7 to 0.9 V | 0.723 and 0.869 V | ff_hot at 1.08 V, ss_cold at 1.32 V | transistors | met (own rows) |
 | Largest gate-source or gate-drain voltage, bootstrap and rank-1 switch | at most 1.65 V | 1.350 V | ff_cold | transistors | met (own rows) |
 | Phase gaps at half the supply, both edges | at least 0.3 ns | 0.48 ns | ff_cold | transistors | met (own rows) |
-| Track-and-hold alone, SFDR of the rank-2 output | at least 40 dB | 56.6 dB | ss_hot | transistors | met (its own configuration) |
+| Track-and-hold alone, SFDR of the rank-2 output | at least 40 dB | 55.1 dB | ss_hot | transistors | met (its own configuration) |
+| Track-and-hold area | at most 36,000 um² | 32,636 um² | | layout | met (its own configuration) |
 | Track-and-hold layout, DRC and LVS | no error, a match | none, 49 devices and 11 ports | | layout | met |
 
 The gains are the IF component of the continuous output over the amplitude at rfp minus rfn, so they include the loss of the zero-order hold (0.97 dB at 15.42 MHz, 3.27 dB at 27.6 MHz). The noise figures are estimates: ngspice has no periodic noise analysis, so the bench sums the .noise density of the tracking path over its aliases and adds kT/C of both ranks.
@@ -70,34 +77,39 @@ There is no synthesised logic in the design. The only logic is the phase generat
 
 The track-and-hold is drawn by `layout/bloss_th.tcl` (32,636 um² against its 36,000 um² budget, with C2 at 2 pF a side, 829 fF of extracted wiring, picture in `doc/layout_th.png`). Magic extracts each finger of a generated transistor as its own device, and the layout targets join the fingers of each device into one instance before simulation. signoff checks that the joined netlist matches the schematic and holds Magic's wiring capacitance. The other four blocks are not drawn yet.
 
-The shortest bench of each block, the servo's bench among them, was also run outside CI at the crossings of the ranges: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures (`make crossings` on commit 1f278dc, schematic, `doc/runs/crossings.md`). Every row is met there, the closest being the rank-2 level at 0.713 V (ff at 1.08 V and 105 C, code 0). Two cases of the rank-2 level stay in CI as own rows.
+The shortest bench of each block, the servo's bench among them, was also run outside CI at the crossings of the ranges, before this step: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures (`make crossings` on commit 1f278dc, schematic, `doc/runs/crossings.md`). Every row is met there, the closest being the rank-2 level at 0.713 V (ff at 1.08 V and 105 C, code 0). Two cases of the rank-2 level stay in CI as own rows.
 
 What is not met or not built yet is listed in `signoff/pending`, which CI prints: the wake-up of the rank-2 level and of the VGA output common mode at ss_cold, where both still drift at the end of the 2 us wake run and so have no figure; the servo's share of the noise once its 7 folding units a side are counted (1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1); the servo's correction range at ss_hot (about -18 to +20 mV against the plan's +-20 mV); and the drawing of the other four blocks, which the second phase adds next.
 
 ### CI time
 
-The check on a clean clone of 2a78450 took 35.4 minutes on 8 cores and 192 CPU minutes of user time (64 minutes and 354 CPU minutes on 1b0cd78), within this step's 40 minutes and 300 CPU minutes, and within the 200 CPU minutes that CI aims at, though not yet its 30 minutes. Its figures are those of the check on 643cbd6 quoted above, to the last digit. By its CPU time it would take about 96 minutes on 2 cores, which was not run. `tests/check` runs the two configurations side by side, the chain's on all cores but one and the track-and-hold's on two, and prints its own user time. The table gives every run of that check by bench, from its run folders (`make cpu`). Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The longest path is the sfdr runs (13.8 minutes at ff_cold), the track-and-hold's runs and its DRC.
+The check on a clean clone of a9af81c ran for about 100 minutes on 8 cores, against this step's bound of 40 minutes and 300 CPU minutes, and failed at ss_cold in the model benches as said above. Its runs add up to about 560 CPU minutes for the chain's configuration and 95 for the track-and-hold's (`make cpu` on its run folders), against 192 CPU minutes for the check on 2a78450. Every bench's runs took about twice their earlier length, the short clk and noise runs as much as the long ones, and the netlists grew by half (233 to 352 devices outside the track-and-hold) with the power-down and acquisition circuits. How much of the rest is the machine was not measured, because the earlier check's commit was not rerun here. By its CPU time the check would take about 330 minutes on 2 cores, far over the 120 minutes that CI allows there. The sfdr runs (195 CPU minutes, 35 minutes each), the l1 runs (87), the model benches with their fault (120), the track-and-hold's runs (93), the 2 us wake runs (71) and the mismatch samples (53) carry it. In that check the model fault ran its corners one after another after ss_cold had failed, which made its tail about 40 minutes; with the model mended it is caught at ss_cold. Shortening the sfdr and th records with recorded convergence evidence, the wake run back to about 1 us once the level loop wakes faster, and the model fault's corners are the levers left. The sfdr bench is now allowed 60 minutes a run, because its runs took 35 minutes against the 40 allowed.
 
 | Part | Bench | Runs | Minutes, all runs | Slowest run, minutes (run) |
 |---|---|---|---|---|
-| chain rows | clk | 5 | 1.7 | 0.4 (ss_cold) |
-| chain rows | cmfb | 5 | 0.2 | 0.1 (ff_hot) |
-| chain rows | l1 | 21 | 33.5 | 2.3 (ff_cold_code_7) |
-| chain rows | mismatch | 16 | 20.9 | 1.5 (tt_sample_16) |
-| chain rows | model | 5 | 17.1 | 3.8 (ss_cold) |
-| chain rows | model_sfdr | 5 | 9.2 | 2.0 (ss_hot) |
-| chain rows | noise | 10 | 1.4 | 0.2 (ss_cold_temp_105) |
-| chain rows | servo | 10 | 0.3 | 0.1 (ss_hot_code_7) |
-| chain rows | sfdr | 6 | 73.8 | 13.8 (ff_cold) |
-| chain rows | startup | 10 | 0.3 | 0.1 (ff_hot_ramp_us_100) |
-| fault_circuit_loop | startup | 10 | 0.4 | 0.1 (ff_cold_ramp_us_1) |
-| fault_circuit_model | model_sfdr | 5 | 13.7 | 3.4 (ff_hot) |
-| fault_logic | clk | 5 | 2.3 | 0.6 (ss_cold) |
-| fault_servo_polarity | servo | 5 | 0.4 | 0.1 (ff_cold_code_7) |
-| track-and-hold | DRC, LVS and extraction | 1 | 10.0 | 10.0 (DRC) |
-| track-and-hold rows | th | 5 | 44.0 | 10.2 (tt) |
+| chain rows | clk | 5 | 2.7 | 0.6 (ff_cold) |
+| chain rows | cmfb | 5 | 0.7 | 0.2 (ff_hot) |
+| chain rows | code_step | 10 | 3.5 | 0.5 (ff_cold_offset_mv_-14) |
+| chain rows | l1 | 21 | 86.7 | 4.9 (ff_cold_code_0) |
+| chain rows | mismatch | 16 | 52.5 | 3.5 (tt_sample_16) |
+| chain rows | model | 5 | 47.4 | 17.8 (ss_cold, failed) |
+| chain rows | model_sfdr | 5 | 35.3 | 15.8 (ss_cold, failed) |
+| chain rows | noise | 10 | 6.2 | 0.8 (ss_cold_temp_105) |
+| chain rows | powerdown | 5 | 6.1 | 1.4 (ss_cold) |
+| chain rows | servo | 15 | 2.9 | 0.3 (tt_code_7) |
+| chain rows | servo_wake | 20 | 3.5 | 0.2 (ff_cold_offset_mv_14_vint_start_0) |
+| chain rows | sfdr | 6 | 195.3 | 34.8 (ff_cold) |
+| chain rows | startup | 15 | 0.8 | 0.1 (ff_cold_ramp_us_100) |
+| chain rows | wake | 5 | 70.5 | 15.2 (tt) |
+| fault_circuit_loop | startup | 10 | 0.7 | 0.2 (ss_cold_ramp_us_1) |
+| fault_circuit_model | model_sfdr | 4 of 5 when read | 37.3 | 18.6 (tt) |
+| fault_logic | clk | 5 | 3.4 | 0.8 (ss_cold) |
+| fault_power_down | powerdown | 5 | 5.6 | 1.6 (ss_hot) |
+| fault_servo_polarity | servo | 5 | 1.4 | 0.4 (ss_cold_code_7) |
+| track-and-hold | DRC, LVS and extraction (report's seconds) | 1 | 0.5 | 0.4 (DRC, 24.3 s) |
+| track-and-hold rows | th | 5 | 92.6 | 19.6 (tt) |
 
-The levers were a shorter settle before every record (2 or 3 clock periods for 6) and a shorter mismatch record (4 periods for 8), each within its bound at tt and ss_cold in `doc/runs/convergence.md` (recorded before the VGA's rework, and repeated at ss_cold on 643cbd6 in `doc/notes/bench-windows-reworked-vga.md`), a track-and-hold bench of its own that loads rank 2 with a copy of the VGA's input devices instead of the whole VGA (the same SFDR to 0.01 dB, 20 % less time), the model's fault aimed at model_sfdr, the model bench's Icarus check at code 7 only, and an ordering of the own rows that starts the L2C SFDR early. No corner, sample, row or fault was dropped. The l1 record keeps its 16 periods, because its headroom figures are the least over the record.
+Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The DRC, LVS and extraction times are the seconds of signoff's report (24.3, 2.0 and 1.9 s). The shortest bench of each block was run at the crossings of the corner ranges on 1f278dc, before this step (`make crossings`, `doc/runs/crossings.md`), and not again with the power-down and acquisition circuits.
 
 ## Tools
 

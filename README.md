@@ -83,7 +83,7 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ### CI time
 
-The check on a clean clone of a9af81c ran for about 100 minutes on 8 cores, against this step's bound of 40 minutes and 300 CPU minutes, and failed at ss_cold in the model benches as said above. Its runs add up to about 560 CPU minutes for the chain's configuration and 95 for the track-and-hold's (`make cpu` on its run folders), against 192 CPU minutes for the check on 2a78450. Every bench's runs took about twice their earlier length, the short clk and noise runs as much as the long ones, and the netlists grew by half (233 to 352 devices outside the track-and-hold) with the power-down and acquisition circuits. How much of the rest is the machine was not measured, because the earlier check's commit was not rerun here. By its CPU time the check would take about 330 minutes on 2 cores, far over the 120 minutes that CI allows there. The sfdr runs (195 CPU minutes, 35 minutes each), the l1 runs (87), the model benches with their fault (120), the track-and-hold's runs (93), the 2 us wake runs (71) and the mismatch samples (53) carry it. In that check the model fault ran its corners one after another after ss_cold had failed, which made its tail about 40 minutes; with the model mended it is caught at ss_cold. Shortening the sfdr and th records with recorded convergence evidence, the wake run back to about 1 us once the level loop wakes faster, and the model fault's corners are the levers left. The sfdr bench is now allowed 60 minutes a run, because its runs took 35 minutes against the 40 allowed.
+The check on a clean clone of a9af81c ran for about 100 minutes on 8 cores, against this step's bound of 40 minutes and 300 CPU minutes, and failed at ss_cold in the model benches as said above. Its runs add up to about 560 CPU minutes for the chain's configuration and 95 for the track-and-hold's (`make cpu` on its run folders), against 192 CPU minutes for the check on 2a78450. Every bench's runs took about twice their earlier length, the short clk and noise runs as much as the long ones, and the netlists grew by half (233 to 352 devices outside the track-and-hold) with the power-down and acquisition circuits. How much of the rest is the machine was not measured, because the earlier check's commit was not rerun here. By its CPU time the check would take about 330 minutes on 2 cores, far over the 120 minutes that CI allows there. The sfdr runs (195 CPU minutes, 35 minutes each), the l1 runs (87), the model benches with their fault (120), the track-and-hold's runs (93), the 2 us wake runs (71) and the mismatch samples (53) carry it. In that check the model fault ran its corners one after another after ss_cold had failed, which made its tail about 40 minutes; with the model mended it is caught at ss_cold (model_gain 23.07 dB with the patch, `signoff sim` of model_sfdr at ss_cold on a copy of 62c6b32 with the patch applied). Shortening the sfdr and th records with recorded convergence evidence, the wake run back to about 1 us once the level loop wakes faster, and the model fault's corners are the levers left. The sfdr bench is now allowed 60 minutes a run, because its runs took 35 minutes against the 40 allowed.
 
 | Part | Bench | Runs | Minutes, all runs | Slowest run, minutes (run) |
 |---|---|---|---|---|

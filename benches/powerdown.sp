@@ -22,9 +22,10 @@ xcopy_ref copy_ref_top copy_ref 0 rppd w=0.5u l=112.5u b=0
 xcopy_servoref copy_servoref_top copy_servoref 0 rppd w=0.5u l=104u b=0
 
 * With en low, nodes that only leakage holds leave Newton's method without a solution, and the
-* operating point fell back to a transient one. A 10 GOhm shunt on every node (0.1 nA a volt) gives
-* them a DC path.
-.option rshunt=1e10
+* operating point fell back to a transient one. A 1 GOhm shunt on every node (1 nA a volt) gives
+* them a DC path, also with the planted divider fault at ss_cold. The shunts add their own
+* current to the figure, so it errs high.
+.option rshunt=1e9
 
 * The operating point is taken with en low, so every node that only leakage holds starts at its
 * long-run level, which a transient could not reach in milliseconds. The clock then adds charge

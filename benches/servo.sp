@@ -18,6 +18,10 @@ fbias_signal 0 ivga3 vbias_split 1
 * Driven as rank 2 drives it: a held 1 pF with 1 kOhm behind it
 .include lib/codepins.sp
 .include lib/enable.sp
+
+* Under the planted servo-polarity fault the operating point failed at ss_cold. A 1 TOhm shunt on
+* every node (1 pA a volt) lets it converge and moves no figure.
+.option rshunt=1e12
 vin in 0 0.8
 rin_p1 in inp1 1k
 rin_n1 in inn1 1k

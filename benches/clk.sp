@@ -11,8 +11,9 @@
 vsup vdd 0 {vdd}
 .include lib/enable.sp
 * With p2 and p2b swapped at the pins (the planted logic fault) the operating point fell back to
-* a transient one at ss_cold. A 1 TOhm shunt on every node (1 pA a volt) lets it converge.
-.option rshunt=1e12
+* a transient one at ss_cold, with 1 TOhm shunts too. A 1 GOhm shunt on every node (1 nA a volt)
+* lets it converge, and loads no phase line noticeably.
+.option rshunt=1e9
 xbias vdd 0 en ibuf ith ivga bloss_bias
 xbuf_load ibuf ibuf 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 xvga_load ivga ivga 0 0 sg13_lv_nmos w=3u l=0.25u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u

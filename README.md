@@ -19,7 +19,7 @@ The en pin powers the IP down. With en low the bias core is off with its start-u
 
 ## Results
 
-The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. That check did not pass: the model benches lost the operating point of their VGA deck at ss_cold, and the model's rows had no figure there. The fix (doc/notes/model-vga-operating-point.md) was run at ss_cold alone with `signoff sim` on the tree of cb22569, and those figures are marked. The whole check was not run again on the last commit. Per-corner tables of the check on 643cbd6, before this step, are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. That check did not pass. The model benches lost the operating point of their VGA deck at ss_cold, so the model's rows had no figure there, and three planted faults (servo polarity, logic, power-down) were not counted as caught, because their benches' operating points failed at ss_cold with the fault applied. The fixes (doc/notes/model-vga-operating-point.md, doc/notes/bench-fault-operating-points.md) were run at ss_cold alone with `signoff sim`, with and without each fault, and the model's figures from those runs are marked. The whole check was not run again on the last commit. Per-corner tables of the check on 643cbd6, before this step, are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|

@@ -619,6 +619,16 @@ test main-1 {without signoff's environment the benches fail} -body {
     list {*}$codes $message
 } -match glob -result {1 1 {SIGNOFF_HEADER is not set*}}
 
+test figure-1 {one printed figure is read, and a missing, repeated or garbled one fails} -body {
+    set log [file join $scratch figure.log]
+    set channel [open $log w]
+    puts $channel "Note: text\nwake_offset_settle_us = 1.25\nwake_acquire_us = 1.5\ntwice = 1\ntwice = 2\nbad = nan"
+    close $channel
+    list [decks::figure $log wake_offset_settle_us] [decks::figure $log wake_acquire_us] \
+        [catch {decks::figure $log wake} m1] $m1 [catch {decks::figure $log twice} m2] [catch {decks::figure $log bad} m3] \
+        [catch {decks::figure [file join $scratch none.log] x} m4] $m4
+} -match glob -result {1.25 1.5 1 {*prints no wake} 1 1 1 {no simulation log *}}
+
 test body-1 {an insert goes before its line, includes become absolute, and a missing line fails} -body {
     set body [decks::body [file join $here .. benches l1.sp] {.control {.param nwin=8}}]
     set lines [split $body \n]

@@ -73,12 +73,7 @@ proc decks::simulate {folder name title header netlist body} {
 # The one number that a log prints as "name = value". Fails when it is missing, printed twice
 # or not a number.
 proc decks::figure {log name} {
-    if {![file readable $log]} {
-        error "no simulation log $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [signal::read_text $log "simulation log"]
     set values [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*\$" $text]
     if {[llength $values] == 0} {
         error "$log prints no $name"

@@ -8,14 +8,20 @@ namespace eval signal {
 
 # READING
 
-# Columns of an ngspice wrdata file. Every line must carry exactly columns numbers.
-proc signal::read_table {path columns} {
+# The whole text of a file that must exist, kind naming it in the error.
+proc signal::read_text {path kind} {
     if {![file readable $path]} {
-        error "no data file $path"
+        error "no $kind $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Columns of an ngspice wrdata file. Every line must carry exactly columns numbers.
+proc signal::read_table {path columns} {
+    set text [read_text $path "data file"]
     set table [lrepeat $columns {}]
     set row 0
     foreach line [split $text \n] {
@@ -72,12 +78,7 @@ proc signal::read_parameters {path names} {
 # An ngspice log must show no operating point that converged only by the transient fallback,
 # which leaves floating nodes wherever the last step put them.
 proc signal::check_log {path} {
-    if {![file readable $path]} {
-        error "no simulation log $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "simulation log"]
     if {[regexp -line {^.*Transient op (started|finished|failed).*$} $text line]} {
         error "$path: an operating point fell back to a transient one ([string trim $line])"
     }

@@ -334,3 +334,9 @@ point's plus the clocked change over a loop gain of 100) was read and found soun
        figures. The comments follow the figures.
      - headroom_sink_offset and headroom_cascode_offset at ss_cold and ss_hot, both
        polarities.
+   * - 28
+     - With en on a 1 us supply ramp at ss_cold, acquisition ends before the rank-2 level
+       is up; the offset exceeds 30 mV 3 us after power-on.
+     - minor
+     - Documents: raise en after the supply settles.
+     - ``signoff/pending``, wake_offset_supply_ramp.

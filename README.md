@@ -13,7 +13,7 @@ Bloss is a subsampling downconverter for GNSS receivers on IHP SG13G2. It sits a
   en ------ to every block      bloss_bias -- ibuf, ith, ivga -----------------------------+
 ```
 
-Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply. A gm-C servo inside the VGA senses its differential output and steers a small pair on the fold nodes, so the output offset falls to the servo's own and the IF response gains a high-pass corner near 100 kHz. For about 1.5 us after en rises, at power-on and after a code change, a wider integrator pair with its own tail takes the servo to its balance, so that the output offset settles within microseconds from any state.
+Rank 1 tracks the carrier through a bootstrapped NMOS switch near 0.3 V. Rank 2 copies each held sample through body-tied PMOS followers during rank 1's hold, so the VGA never sees the RF and the output is a clean zero-order hold near 0.8 V. The VGA's triode degeneration takes its gate drive from a replica of the input pair, so the gain follows the constant-gm bias and not mobility or supply. A gm-C servo inside the VGA senses its differential output and steers a small pair on the fold nodes, so the output offset falls to the servo's own and the IF response gains a high-pass corner near 100 kHz. For about 1.5 us after en rises, at power-on and after a code change, a wider integrator pair with its own tail takes the servo to its balance, so that, once the supply is up, the output offset settles within microseconds from any state. With en tied to the supply ramp, the offset fails its 3 us wake-up at ss_cold, so en should rise after the supply has settled.
 
 The en pin powers the IP down. With en low the bias core is off with its start-up held off, the buffer's inputs are pulled to vss, both phases are held low whatever clk does, the VGA's and the servo's reference dividers are opened and the servo's integrator keeps its state, so that the IP draws only leakage.
 
@@ -49,7 +49,7 @@ The figures below are the worst case over the five corners (tt; ss at 1.08 V and
 | Servo: loop gain at 1 Hz | at least 40 dB | 42.9 dB | ss_hot | transistors | met (own row) |
 | Servo: high-pass corner of the IF response, codes 0 and 7 | 10 to 300 kHz | 63.7 to 151.5 kHz | ss_hot, ff_cold | transistors | met (own row) |
 | Servo: input noise it adds at the IF, 105 C, L1 and L2C | at most 1 nV/rtHz | 1.48 and 1.88 nV/rtHz | ss | estimate | missed, pending (own rows) |
-| Servo: output offset within 30 mV after en rises, vint at either rail, +-14 mV | at most 3 us | 1.80 us | ss_cold | transistors | met (own row) |
+| Servo: output offset within 30 mV after en rises, en rising after the supply has settled, vint at either rail, +-14 mV | at most 3 us | 1.80 us | ss_cold | transistors | met (own row); fails at ss_cold with en on the supply ramp |
 | Servo: output offset within 30 mV after a code step from 0 to 7, +-14 mV | at most 3 us | 0.32 us | ss_cold | transistors | met (own row) |
 | Supply current with en low, clock running | at most 10 uA | 6.50 uA | ff_hot | transistors | met (own row) |
 | Wake-up: bias within 1 % | at most 3 us | 0.13 us | ss_hot | transistors | met (own row) |
@@ -79,7 +79,7 @@ The track-and-hold is drawn by `layout/bloss_th.tcl` (32,636 um² against its 36
 
 The shortest bench of each block, the servo's bench among them, was also run outside CI at the crossings of the ranges, before this step: ff at 1.08 V and 105 C, ss at 1.32 V and -40 C, and ss with bcs passives and ff with wcs passives at both temperatures (`make crossings` on commit 1f278dc, schematic, `doc/runs/crossings.md`). Every row is met there, the closest being the rank-2 level at 0.713 V (ff at 1.08 V and 105 C, code 0). Two cases of the rank-2 level stay in CI as own rows.
 
-What is not met or not built yet is listed in `signoff/pending`, which CI prints: the wake-up of the rank-2 level and of the VGA output common mode at ss_cold, where both still drift at the end of the 2 us wake run and so have no figure; the servo's share of the noise once its 7 folding units a side are counted (1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1); the servo's correction range at ss_hot (about -18 to +20 mV against the plan's +-20 mV); and the drawing of the other four blocks, which the second phase adds next.
+What is not met or not built yet is listed in `signoff/pending`, which CI prints: the wake-up of the rank-2 level and of the VGA output common mode at ss_cold, where both still drift at the end of the 2 us wake run and so have no figure; the output offset's wake-up at ss_cold with en on the supply ramp; the servo's share of the noise once its 7 folding units a side are counted (1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1); the servo's correction range at ss_hot (about -18 to +20 mV against the plan's +-20 mV); and the drawing of the other four blocks, which the second phase adds next.
 
 ### CI time
 

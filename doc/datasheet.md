@@ -43,7 +43,7 @@ The sign-off corners are tt (1.2 V, 27 C), ss at 1.08 V and -40 or 105 C with wc
 | Input noise at the IF, 105 C | at most 70 nV/rtHz (stretch 50 at L1) | 46.0 nV/rtHz (ff), stretch met | 45.3 nV/rtHz (ff) | estimate |
 | Supply power | at most 15 mW at tt | 12.48 mW | | transistors |
 | Supply current with en low, clock running (own row) | at most 10 uA | 6.50 uA (ff_hot) | | transistors |
-| Wake-up of the bias, the rank-2 level, the output common mode and the output offset (own rows) | at most 3 us | 1.80 us (offset, ss_cold); no figure for the level and the common mode at ss_cold | | transistors |
+| Wake-up of the bias, the rank-2 level, the output common mode and the output offset, en rising after the supply has settled (own rows) | at most 3 us | 1.80 us (offset, ss_cold); no figure for the level and the common mode at ss_cold | | transistors |
 | VGA common-mode loop phase margin | at least 45 deg | 89.0 deg (ff_cold) | | transistors |
 | Offset servo loop phase margin, and in acquisition (own row) | at least 60 deg | 86.2 and 70.6 deg (ff_cold) | | transistors |
 | Bias current after a 1 us or 100 us ramp, and with en rising 10 us after a 1 us ramp (own row) | at least 5 uA | 13.0 uA (ss_cold) | | transistors |
@@ -112,7 +112,7 @@ The corner lies far below both signal bands: the L1 C/A main lobe starts 1.02 MH
 
 ## Power-down
 
-en low turns the bias core off, holds both phases low whatever clk does (both ranks hold), pulls the buffer's inputs and the outputs to vss, and opens the VGA's and the servo's reference dividers, so that the IP draws only leakage. The servo's integrator keeps its state while en is low, but leakage takes it to a rail within milliseconds, so the wake-up figures start from either rail.
+en low turns the bias core off, holds both phases low whatever clk does (both ranks hold), pulls the buffer's inputs and the outputs to vss, and opens the VGA's and the servo's reference dividers, so that the IP draws only leakage. The servo's integrator keeps its state while en is low, but leakage takes it to a rail within milliseconds, so the wake-up figures start from either rail. The wake-up figures are for en rising after the supply has settled.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -121,6 +121,8 @@ en low turns the bias core off, holds both phases low whatever clk does (both ra
 | Rank-2 level within 5 mV after en rises (us) | 0.87 | no figure (drifts 14 mV at 2 us) | 1.03 | 0.88 | 1.12 | at most 3 |
 | VGA output common mode within 5 mV after en rises (us) | 0.93 | no figure (drifts -10 mV at 2 us) | 1.13 | 0.73 | 0.98 | at most 3 |
 | Differential output offset within 30 mV after en rises (us) | 1.16 | 1.80 | 1.36 | 1.03 | 0.87 | at most 3 |
+
+With en tied to a 1 us supply ramp, the whole chain at ss_cold fails the offset row: its differential output offset is still more than 30 mV 3 us after power-on, because the servo's acquisition ends before the rank-2 level has come up. Raise en after the supply has settled where the wake-up time matters.
 
 Transistors: the powerdown bench (the chain with en low from its operating point, clock running, no RF) and the wake bench (the chain clocked for 2 us after en rises, no RF), track-and-hold extracted, the other blocks schematic, and the servo_wake bench for the offset, from the clean-clone check on a9af81c. The rank-2 level wakes behind the buffer's level loop, which must charge the source's coupling capacitors (20 pF a side in the benches) that the pulled-down inputs discharged. A larger coupling capacitance lengthens the wake-up. At ss_cold the level still drifts after 2 us, so the bench gives no figure there, and both rows stand on the pending list. `make wake-ss-hot` runs the same bench for 3 us at ss_hot, where both runs agree to a clock period and to 0.3 mV, and the differential output offset reads -14.6 mV at 3 us (doc/runs/wake-ss-hot.md, on 5468184). The bias starts with en held low through the supply ramp and rising 10 us later as well as with en on the ramp (own row bias_startup_en_late).
 
@@ -209,6 +211,7 @@ The track-and-hold is drawn by `layout/bloss_th.tcl` from the kit's generators: 
 
 These stand on `signoff/pending` as the datasheet is written:
 - wake_rank2_level and wake_output_cm: no figure at ss_cold, where the rank-2 level and the output common mode still drift after the 2 us wake run.
+- wake_offset_supply_ramp: the output offset's wake-up fails at ss_cold with en tied to the supply ramp (see Power-down).
 - servo_noise and servo_noise_l2c: the servo adds 1.20 to 1.48 nV/rtHz at L1 and 1.52 to 1.88 at L2C, against 1.
 - servo_range: about -18 to +20 mV at the VGA input at ss_hot, against +-20 mV.
 - drawn_blocks: the buffer, VGA, phase generator, bias and top are not drawn yet.

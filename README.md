@@ -19,7 +19,7 @@ The en pin powers the IP down. With en low the bias core is off with its start-u
 
 ## Results
 
-The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. That check did not pass. The model benches lost the operating point of their VGA deck at ss_cold, so the model's rows had no figure there, and three planted faults (servo polarity, logic, power-down) were not counted as caught, because their benches' operating points failed at ss_cold with the fault applied. The fixes (doc/notes/model-vga-operating-point.md, doc/notes/bench-fault-operating-points.md) were run at ss_cold alone with `signoff sim`, with and without each fault, and the model's figures from those runs are marked. The whole check was not run again on the last commit. Per-corner tables of the check on 643cbd6, before this step, are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
+The figures below are the worst case over the five corners (tt; ss at 1.08 V and -40 or 105 C; ff at 1.32 V and -40 or 105 C) of the check that CI runs (`.ci/run`) on a clean clone of commit a9af81c with an empty HOME, on 8 cores. Every row runs with the track-and-hold as drawn and extracted, and with the buffer, phase generator, VGA and bias as schematics with estimated wire loads. signoff labels the chain's rows "schematic" because four of its five blocks are. That check did not pass. The model benches lost the operating point of their VGA deck at ss_cold, so the model's rows had no figure there, and three planted faults (servo polarity, logic, power-down) were not counted as caught, because their benches' operating points failed at ss_cold with the fault applied. The fixes (doc/notes/model-vga-operating-point.md, doc/notes/bench-fault-operating-points.md) were run at ss_cold alone with `signoff sim`, with and without each fault, and the model's figures from those runs are marked. The same check on a clean clone of 9893350, with the circuits of a9af81c and the benches' shunts of those notes, passed (231 passed, 0 failed): the model's rows had their figures at ss_cold and every planted fault was caught. Every figure of the table below reads the same there to the digits shown, except the servo's 3-sigma offset (11.4 mV, cause not traced) and the powered-down supply current (6.71 uA at ff_hot, which now holds the powerdown bench's shunt current). Per-corner tables of the check on 643cbd6, before this step, are in `doc/results.md`, the datasheet in `doc/datasheet.md`, and the budgets behind them in `doc/design.md` and `budget/`.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -83,33 +83,33 @@ What is not met or not built yet is listed in `signoff/pending`, which CI prints
 
 ### CI time
 
-The check on a clean clone of a9af81c ran for about 100 minutes on 8 cores, against this step's bound of 40 minutes and 300 CPU minutes, and failed at ss_cold in the model benches as said above. Its runs add up to about 560 CPU minutes for the chain's configuration and 95 for the track-and-hold's (`make cpu` on its run folders), against 192 CPU minutes for the check on 2a78450. Every bench's runs took about twice their earlier length, the short clk and noise runs as much as the long ones, and the netlists grew by half (233 to 352 devices outside the track-and-hold) with the power-down and acquisition circuits. How much of the rest is the machine was not measured, because the earlier check's commit was not rerun here. By its CPU time the check would take about 330 minutes on 2 cores, far over the 120 minutes that CI allows there. The sfdr runs (195 CPU minutes, 35 minutes each), the l1 runs (87), the model benches with their fault (120), the track-and-hold's runs (93), the 2 us wake runs (71) and the mismatch samples (53) carry it. In that check the model fault ran its corners one after another after ss_cold had failed, which made its tail about 40 minutes; with the model mended it is caught at ss_cold (model_gain 23.07 dB with the patch, `signoff sim` of model_sfdr at ss_cold on a copy of 62c6b32 with the patch applied). Shortening the sfdr and th records with recorded convergence evidence, the wake run back to about 1 us once the level loop wakes faster, and the model fault's corners are the levers left. The sfdr bench is now allowed 60 minutes a run, because its runs took 35 minutes against the 40 allowed.
+The check on a clean clone of 9893350 ran for 36 minutes on 8 cores, within this step's bound of 40 minutes and 300 CPU minutes: its children used 208.5 CPU minutes of user time and 1.4 of system time (the check's own `times` line). By that CPU time it would take about 105 minutes on 2 cores, under the 120 that CI allows there, with little margin. The check on a9af81c, with the same circuits, took about 100 minutes and 650 CPU minutes; bench for bench its runs took about 2.7 times as long, which was not traced further. The sfdr runs (70 minutes, 12.6 the slowest), the model benches with their fault (42), the track-and-hold's runs (35), the l1 runs (32), the 2 us wake runs (23) and the mismatch samples (18) carry it. Shortening the sfdr and th records with recorded convergence evidence, and the wake run back to about 1 us once the level loop wakes faster, are the levers left. The sfdr bench is allowed 60 minutes a run.
 
 | Part | Bench | Runs | Minutes, all runs | Slowest run, minutes (run) |
 |---|---|---|---|---|
-| chain rows | clk | 5 | 2.7 | 0.6 (ff_cold) |
-| chain rows | cmfb | 5 | 0.7 | 0.2 (ff_hot) |
-| chain rows | code_step | 10 | 3.5 | 0.5 (ff_cold_offset_mv_-14) |
-| chain rows | l1 | 21 | 86.7 | 4.9 (ff_cold_code_0) |
-| chain rows | mismatch | 16 | 52.5 | 3.5 (tt_sample_16) |
-| chain rows | model | 5 | 47.4 | 17.8 (ss_cold, failed) |
-| chain rows | model_sfdr | 5 | 35.3 | 15.8 (ss_cold, failed) |
-| chain rows | noise | 10 | 6.2 | 0.8 (ss_cold_temp_105) |
-| chain rows | powerdown | 5 | 6.1 | 1.4 (ss_cold) |
-| chain rows | servo | 15 | 2.9 | 0.3 (tt_code_7) |
-| chain rows | servo_wake | 20 | 3.5 | 0.2 (ff_cold_offset_mv_14_vint_start_0) |
-| chain rows | sfdr | 6 | 195.3 | 34.8 (ff_cold) |
-| chain rows | startup | 15 | 0.8 | 0.1 (ff_cold_ramp_us_100) |
-| chain rows | wake | 5 | 70.5 | 15.2 (tt) |
-| fault_circuit_loop | startup | 10 | 0.7 | 0.2 (ss_cold_ramp_us_1) |
-| fault_circuit_model | model_sfdr | 4 of 5 when read | 37.3 | 18.6 (tt) |
-| fault_logic | clk | 5 | 3.4 | 0.8 (ss_cold) |
-| fault_power_down | powerdown | 5 | 5.6 | 1.6 (ss_hot) |
-| fault_servo_polarity | servo | 5 | 1.4 | 0.4 (ss_cold_code_7) |
-| track-and-hold | DRC, LVS and extraction (report's seconds) | 1 | 0.5 | 0.4 (DRC, 24.3 s) |
-| track-and-hold rows | th | 5 | 92.6 | 19.6 (tt) |
+| chain rows | clk | 5 | 1.2 | 0.3 (ss_cold) |
+| chain rows | cmfb | 5 | 0.3 | 0.1 (ff_hot) |
+| chain rows | code_step | 10 | 1.0 | 0.1 (ss_cold_offset_mv_-14) |
+| chain rows | l1 | 21 | 31.5 | 1.7 (ff_cold_code_0) |
+| chain rows | mismatch | 16 | 18.1 | 1.2 (tt_sample_8) |
+| chain rows | model | 5 | 15.6 | 3.2 (ff_cold) |
+| chain rows | model_sfdr | 5 | 9.4 | 2.1 (tt) |
+| chain rows | noise | 10 | 2.2 | 0.3 (ss_cold_temp_105) |
+| chain rows | powerdown | 5 | 1.4 | 0.3 (ss_cold) |
+| chain rows | servo | 15 | 0.9 | 0.1 (ff_cold_code_7) |
+| chain rows | servo_wake | 20 | 1.4 | 0.1 (ff_cold_offset_mv_-14_vint_start_0) |
+| chain rows | sfdr | 6 | 70.0 | 12.6 (ff_cold) |
+| chain rows | startup | 15 | 0.3 | 0.0 (ff_cold_ramp_us_100) |
+| chain rows | wake | 5 | 23.2 | 4.8 (ff_cold) |
+| fault_circuit_loop | startup | 10 | 0.3 | 0.1 (ff_cold_ramp_us_100) |
+| fault_circuit_model | model_sfdr | 5 | 16.7 | 3.9 (tt) |
+| fault_logic | clk | 5 | 1.8 | 0.4 (ff_cold) |
+| fault_power_down | powerdown | 5 | 2.9 | 0.9 (tt) |
+| fault_servo_polarity | servo | 5 | 0.5 | 0.2 (ss_hot_code_7) |
+| track-and-hold | DRC, LVS and extraction (report's seconds) | 1 | 7.3 | 7.2 (DRC, 433.2 s) |
+| track-and-hold rows | th | 5 | 35.1 | 7.5 (ff_cold) |
 
-Each run is one ngspice thread, so its length from its first file to its last is about its CPU time, taken while the other runs shared the cores. The DRC, LVS and extraction times are the seconds of signoff's report (24.3, 2.0 and 1.9 s). The shortest bench of each block was run at the crossings of the corner ranges on 1f278dc, before this step (`make crossings`, `doc/runs/crossings.md`), and not again with the power-down and acquisition circuits.
+Each run is one ngspice thread. The minutes are `make cpu`'s, each run's length from its first file to its last, which holds its waits for a core too (nine runs shared eight cores), so the simulations' sum (234 minutes) exceeds the check's 210 CPU minutes. The DRC, LVS and extraction times are the seconds of signoff's report (433.2, 1.3 and 1.3 s). The shortest bench of each block was run at the crossings of the corner ranges on 1f278dc, before this step (`make crossings`, `doc/runs/crossings.md`), and not again with the power-down and acquisition circuits.
 
 ## Tools
 
